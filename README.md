@@ -1,0 +1,42 @@
+# gilt
+
+gilt sizes weak-inversion analog circuits on IHP SG13G2. It characterises the kit's MOS devices in ngspice,
+sizes circuits from gm/ID lookup tables, writes their SPICE netlists and testbenches, and draws their layouts
+with klayout.db. Its first block is the fully differential chopper-stabilized biosignal amplifier `chopamp`
+of a battery-free UHF sensor tag. Today it draws the amplifier's first central cells, the ABBA input pair
+`inpair` and the chopper `chopper`, and takes them through sign-off.
+
+## Set-up
+
+On a fresh machine, from the repository root:
+
+    python3 -m venv .venv
+    .venv/bin/pip install -e '.[test]'
+
+The packages come from PyPI (numpy, scipy, pandas, matplotlib, klayout and pytest). None is replaced.
+
+## Running
+
+The main job builds every layout and schematic and runs sign-off:
+
+    make all
+
+The tests:
+
+    make test
+
+## Tools
+
+gilt needs `signoff`, the machine's sign-off command, with ngspice, Magic, Netgen and KLayout and the
+ihp-sg13g2 kit under `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run signoff/chopamp.toml` means
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `gilt/layout` | technology, MOS rows, contacts and vias, guard rings, the cells |
+| `gilt/netlist` | SPICE schematics written from the sizing record |
+| `design/cells.sizes.json` | provisional sizes of the first cells |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes and the design-review table |
