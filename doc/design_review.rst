@@ -74,8 +74,10 @@ part is not built yet names the stage that will cover it, and its rule is kept i
      - high
      - Finger widths of 1, 2, 5 and 10 um as table axes, L to 10 um plus series stacks to 60 um, VSB to
        1.0 V, and a named error off the grid.
-     - open: lookup tables and sizer (``gilt:lut:crosscheck``, ``gilt:sizer:opcheck``). The layout
-       generators already refuse widths below the kit minimum and off the 5 nm grid (``tests/test_layout.py``).
+     - The tables have these axes and raise ``OffGridError`` off the grid (``tests/test_lut.py``), and
+       ``make lutcheck`` holds them to ngspice within 5 % at all 15 points. The sizer's check is still open
+       (``gilt:sizer:opcheck``). The layout generators refuse widths below the kit minimum and off the
+       5 nm grid (``tests/test_layout.py``).
    * - R10
      - From a dead supply the summing nodes charge only through the pseudo-resistors, taking 0.14 s at tt and
        up to 9.6 s at ss, 0 °C.

@@ -1,0 +1,151 @@
+"""Run the sweep decks and turn their raw files into lookup tables."""
+
+import argparse
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from gilt import spice
+from gilt.lut import grid
+
+LUT_DIR = Path("build/lut")
+
+
+def table_path(directory, device, corner, temp):
+    return Path(directory) / device / f"{corner}_{temp}.npz"
+
+
+def stack_small_signal(segments):
+    """Composite gm, gds, gmb and noise of series segments sharing one gate.
+
+    segments is a list (source end first) of dicts of arrays over bias points.
+    Each segment carries i = gm*vgs + gmb*vbs + gds*vds + noise. The terminal
+    current for a unit excitation is solved with KCL at the inner nodes.
+    """
+    count = len(segments)
+    points = segments[0]["gm"].shape[0]
+    gm = np.stack([segment["gm"] for segment in segments], axis=1)
+    gds = np.stack([segment["gds"] for segment in segments], axis=1)
+    gmb = np.stack([segment["gmb"] for segment in segments], axis=1)
+    # Unknowns: inner node voltages v1..v(N-1) and the current i
+    matrix = np.zeros((points, count, count))
+    for k in range(count):
+        if k > 0:
+            matrix[:, k, k - 1] = gm[:, k] + gmb[:, k] + gds[:, k]   # source node of segment k
+        if k < count - 1:
+            matrix[:, k, k] = -gds[:, k]                             # drain node of segment k
+        matrix[:, k, count - 1] = -1.0
+    # Right-hand sides: excitations moved to the right of i_k - (...) = 0
+    def solve(rhs):
+        return np.linalg.solve(matrix, rhs[..., None])[..., 0][:, count - 1]
+
+    unit = np.zeros((points, count))
+    gate = -gm.copy()
+    bulk = -gmb.copy()
+    drain = unit.copy()
+    drain[:, count - 1] = -gds[:, count - 1]
+    result = {"gm": solve(gate), "gmb": solve(bulk), "gds": solve(drain)}
+    weights = []
+    for k in range(count):
+        excitation = unit.copy()
+        excitation[:, k] = -1.0
+        weights.append(solve(excitation) ** 2)
+    result["sid"] = sum(weight * segment["sid"] for weight, segment in zip(weights, segments))
+    result["sfl"] = sum(weight * segment["sfl"] for weight, segment in zip(weights, segments))
+    result["ids"] = segments[-1]["ids"]
+    result["cgg"] = sum(segment["cgg"] for segment in segments)
+    result["cgs"] = segments[0]["cgs"]
+    result["cgd"] = segments[-1]["cgd"]
+    result["ige"] = sum(segment["ige"] for segment in segments)
+    return result
+
+
+def vector(plot, key, path):
+    """A saved device quantity, which ngspice may wrap in i() or v()."""
+    for name in (key, f"i({key})", f"v({key})"):
+        if name in plot:
+            return plot[name]
+    raise spice.SpiceError(f"{path}: no vector {key}")
+
+
+def collect(folder, device):
+    """Arrays of shape (widths, lengths, vsb, vds, vgs) for every recorded quantity."""
+    sign = grid.DEVICES[device]
+    vgs, vds = grid.vgs_axis(), grid.vds_axis()
+    shape = (len(grid.WIDTHS), len(grid.lengths()), len(grid.VSB), len(vds), len(vgs))
+    table = {quantity: np.zeros(shape) for quantity in grid.QUANTITIES}
+    for index_vsb, vsb in enumerate(grid.VSB):
+        path = Path(folder) / f"vsb{index_vsb}.raw"
+        plot = spice.read_raw(path)[0]
+        expected_g = np.tile(sign * vgs, len(vds))
+        expected_d = np.repeat(sign * vds, len(vgs))
+        for name, expected in (("v(g)", expected_g), ("v(d)", expected_d)):
+            values = plot.get(name)
+            if values is None or values.shape != expected.shape or not np.allclose(values, expected, atol=1e-6):
+                raise spice.SpiceError(f"{path}: the sweep of {name} is not the grid's")
+        if not np.allclose(plot["v(b)"], -sign * vsb, atol=1e-6):
+            raise spice.SpiceError(f"{path}: the bulk is not at VSB = {vsb}")
+        for index_w, width in enumerate(grid.WIDTHS):
+            for index_l, length in enumerate(grid.lengths()):
+                name = grid.instance(width, length)
+                segments = []
+                for segment in range(grid.segments(length)):
+                    values = {}
+                    for quantity in grid.QUANTITIES:
+                        key = f"@n.x{name}_{segment}.{grid.model_name(device)}[{quantity}]"
+                        values[quantity] = np.abs(vector(plot, key, path))
+                    segments.append(values)
+                values = segments[0] if len(segments) == 1 else stack_small_signal(segments)
+                for quantity in grid.QUANTITIES:
+                    table[quantity][index_w, index_l, index_vsb] = \
+                        np.abs(values[quantity]).reshape(len(vds), len(vgs))
+    return table
+
+
+def build_one(directory, device, corner, temp):
+    folder = Path(directory) / "runs" / f"{device}_{corner}_{temp}"
+    job = spice.Job(folder, grid.deck(device, corner, temp), grid.outputs(), "sweep.sp")
+    spice.run(job)
+    table = collect(folder, device)
+    for output in grid.outputs():
+        (folder / output).unlink()
+    path = table_path(directory, device, corner, temp)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savez(path, device=device, corner=corner, temp=temp, widths=np.array(grid.WIDTHS),
+             lengths=np.array(grid.lengths()), vsb=np.array(grid.VSB), vds=grid.vds_axis(),
+             vgs=grid.vgs_axis(), **{key: value.astype(np.float32) for key, value in table.items()})
+    return path
+
+
+def build(directory=LUT_DIR, devices=tuple(grid.DEVICES), corners=grid.CORNERS, temps=grid.TEMPS,
+          parallel=None):
+    combos = [(device, corner, temp) for device in devices for corner in corners for temp in temps]
+    with ThreadPoolExecutor(max_workers=parallel or spice.workers()) as pool:
+        futures = [pool.submit(build_one, directory, *combo) for combo in combos]
+        errors = [future.exception() for future in futures]
+    failed = [error for error in errors if error is not None]
+    if failed:
+        raise failed[0]
+    return [future.result() for future in futures]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build the gm/ID lookup tables.")
+    parser.add_argument("--out", default=str(LUT_DIR))
+    parser.add_argument("--device", action="append", choices=list(grid.DEVICES))
+    parser.add_argument("--corner", action="append", choices=list(grid.CORNERS))
+    parser.add_argument("--temp", action="append", type=int, choices=list(grid.TEMPS))
+    args = parser.parse_args(argv)
+    start = time.time()
+    paths = build(args.out, tuple(args.device or grid.DEVICES), tuple(args.corner or grid.CORNERS),
+                  tuple(args.temp or grid.TEMPS))
+    print(f"built {len(paths)} tables in {args.out} in {(time.time() - start) / 60:.1f} min "
+          f"on {spice.workers()} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,192 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gilt import spice
+from gilt.lut import check, grid
+from gilt.lut.build import stack_small_signal
+from gilt.lut.lookup import (LUT_DIR, OffGridError, TableError, UnknownDeviceError, inversion_coefficient,
+                             lookup, thermal_voltage)
+
+UT = thermal_voltage(27)
+N = 1.3
+
+
+def synthetic(directory, device="sg13_lv_nmos", corner="tt", temp=27):
+    """A table on the real VGS, VDS and VSB axes filled from a closed-form EKV-like law."""
+    widths, lengths = np.array([1.0, 10.0]), np.array([0.13, 10.0])
+    vsb, vds, vgs = np.array(grid.VSB), grid.vds_axis(), grid.vgs_axis()
+    W, L, S, D, G = np.meshgrid(widths, lengths, vsb, vds, vgs, indexing="ij")
+    u = (G - 0.3 - 0.3 * S) / (2 * N * UT)
+    soft = np.logaddexp(0, u)
+    sigmoid = 1 / (1 + np.exp(-u))
+    scale = 1e-7 * W / L * (1 + 0.1 * D) * (1 - np.exp(-D / UT))
+    ids = scale * soft ** 2
+    gm = scale * 2 * soft * sigmoid / (2 * N * UT)
+    data = {"ids": ids, "gm": gm, "gds": ids * 0.05 + 1e-15, "gmb": gm * 0.2, "cgg": 1e-15 * W * L + 0 * G,
+            "cgs": 0.7e-15 * W * L + 0 * G, "cgd": 1e-17 * W + 0 * G, "ige": 1e-15 * W * L + 0 * G,
+            "sid": 4 * 1.38e-23 * 300 * gm, "sfl": 1e-22 * gm ** 2 / (W * L) * 1e10}
+    path = Path(directory) / device / f"{corner}_{temp}.npz"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savez(path, widths=widths, lengths=lengths, vsb=vsb, vds=vds, vgs=vgs, temp=temp, **data)
+    return Path(directory)
+
+
+@pytest.fixture(scope="module")
+def fake(tmp_path_factory):
+    return synthetic(tmp_path_factory.mktemp("lut"))
+
+
+def at(fake, **kwargs):
+    request = dict(device="sg13_lv_nmos", corner="tt", temp=27, width=10.0, length=10.0, vds=0.6, vsb=0.0)
+    request.update(kwargs)
+    extra = {key: request.pop(key) for key in ("gm_id", "vgs") if key in request}
+    return lookup(**request, **extra, directory=fake)
+
+
+# GRID EDGES
+@pytest.mark.parametrize("change", [
+    {"vds": 1.2 + 1e-3}, {"vds": -1e-3}, {"vsb": 1.0 + 1e-3}, {"vsb": -1e-3},
+    {"vgs": 1.2 + 1e-3}, {"vgs": -1e-3}, {"width": 3.0}, {"length": 0.15}, {"temp": 50},
+    {"corner": "nokit"}, {"gm_id": 1 / (N * UT) * 1.01}, {"gm_id": 0.5},
+])
+def test_just_past_each_edge_fails(fake, change):
+    request = {"vgs": 0.4}
+    request.update(change)
+    if "gm_id" in request:
+        request.pop("vgs")
+    with pytest.raises(OffGridError):
+        at(fake, **request)
+
+
+@pytest.mark.parametrize("request_", [{"vds": 1.2}, {"vds": 0.0}, {"vsb": 1.0}, {"vgs": 1.2}, {"vgs": 0.0}])
+def test_the_edges_themselves_are_on_the_grid(fake, request_):
+    request = {"vgs": 0.4}
+    request.update(request_)
+    assert at(fake, **request)["vgs"] == pytest.approx(request["vgs"])
+
+
+def test_unknown_device_is_named(fake):
+    with pytest.raises(UnknownDeviceError, match="nokit"):
+        at(fake, device="nokit", vgs=0.4)
+
+
+def test_gm_id_lookup_returns_the_asked_gm_id(fake):
+    for target in (8.0, 15.0, 25.0):
+        assert at(fake, gm_id=target)["gm_id"] == pytest.approx(target, rel=1e-6)
+
+
+def test_on_grid_lookup_is_exact(fake):
+    result = at(fake, vgs=0.4, vds=0.6, vsb=0.2)
+    u = (0.4 - 0.3 - 0.06) / (2 * N * UT)
+    expected = 1e-7 * (1 + 0.06) * (1 - math.exp(-0.6 / UT)) * math.log1p(math.exp(u)) ** 2
+    assert result["ids"] == pytest.approx(expected, rel=1e-5)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(TableError, match="missing"):
+        lookup("sg13_lv_pmos", "tt", 27, 10, 10, 0.6, 0.0, vgs=0.4, directory=tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "sg13_lv_nmos" / "ss_0.npz"
+    path.parent.mkdir(parents=True)
+    path.write_text("not a table")
+    with pytest.raises(TableError, match="cannot be read"):
+        lookup("sg13_lv_nmos", "ss", 0, 10, 10, 0.6, 0.0, vgs=0.4, directory=tmp_path)
+
+
+def test_table_without_a_quantity_fails(tmp_path):
+    path = tmp_path / "sg13_lv_nmos" / "ff_100.npz"
+    path.parent.mkdir(parents=True)
+    np.savez(path, widths=[1.0], lengths=[1.0], vsb=[0.0], vds=[0.0], vgs=[0.0], temp=100)
+    with pytest.raises(TableError, match="lacks"):
+        lookup("sg13_lv_nmos", "ff", 100, 1, 1, 0.0, 0.0, vgs=0.0, directory=tmp_path)
+
+
+# INVERSION COEFFICIENT
+def test_inversion_coefficient_against_hand_calculation():
+    # gm*n*UT/ID = 0.9 gives IC = 0.1/0.81 = 0.12346 (weak inversion)
+    assert inversion_coefficient(0.9 / (1.3 * 0.025), 1.3, 0.025) == pytest.approx(0.123457, rel=1e-4)
+    # gm*n*UT/ID = 0.1 gives IC = 0.9/0.01 = 90 (strong inversion)
+    assert inversion_coefficient(0.1 / (1.3 * 0.025), 1.3, 0.025) == pytest.approx(90.0, rel=1e-6)
+    ic = 90.0
+    assert (math.sqrt(1 + 4 * ic) - 1) / (2 * ic) == pytest.approx(0.1, rel=1e-9)
+
+
+def test_inversion_coefficient_refuses_a_ratio_above_one():
+    with pytest.raises(OffGridError):
+        inversion_coefficient(1.2 / (1.3 * 0.025), 1.3, 0.025)
+
+
+# STACKS
+def segment(**values):
+    base = {"ids": np.array([1e-6]), "sid": np.array([1.0]), "sfl": np.array([1.0]), "cgg": np.array([1.0]),
+            "cgs": np.array([0.5]), "cgd": np.array([0.1]), "ige": np.array([0.0]), "gmb": np.array([0.0])}
+    base.update({key: np.array([value]) for key, value in values.items()})
+    return base
+
+
+def test_stack_of_equal_segments_keeps_gm():
+    result = stack_small_signal([segment(gm=1.0, gds=0.2), segment(gm=1.0, gds=0.2)])
+    assert result["gm"][0] == pytest.approx(1.0)
+
+
+def test_stack_against_hand_calculation():
+    # i = vg + 10 v1 and i = 2 vg - 2.4 v1 give i = (2.24 / 1.24) vg
+    result = stack_small_signal([segment(gm=1.0, gds=10.0), segment(gm=2.0, gds=0.1, gmb=0.3)])
+    assert result["gm"][0] == pytest.approx(2.24 / 1.24)
+
+
+# CHECK LOGIC
+def rows_of(*errors):
+    return [{"corner": "tt", "temp": 27, "point": f"p{index}", "quantity": "gm", "error_pct": error}
+            for index, error in enumerate(errors)]
+
+
+def test_limit_just_inside_and_just_outside():
+    rows = check.judge(rows_of(4.99, -4.99, 5.01, -5.01, float("nan")), {})
+    assert [row["status"] for row in rows] == ["pass", "pass", "miss", "miss", "miss"]
+
+
+def test_listed_miss_does_not_fail_but_stays_reported():
+    rows = check.judge(rows_of(7.0, 7.0), {("tt", 27, "p0", "gm"): "known"})
+    assert [row["status"] for row in rows] == ["listed", "miss"]
+
+
+@pytest.mark.parametrize("errors", [(1.0, -3.0), (-3.0, 1.0)])
+def test_worst_picks_the_largest_magnitude_in_either_order(errors):
+    assert check.worst(rows_of(*errors))["gm"]["error_pct"] == -3.0
+
+
+def test_garbled_miss_list_fails(tmp_path):
+    path = tmp_path / "misses.csv"
+    path.write_text("corner,temp,point,quantity,reason\ntt,warm,p0,gm,bad\n")
+    with pytest.raises(ValueError, match="garbled"):
+        check.listed_misses(path)
+
+
+def test_log_without_a_figure_fails(tmp_path):
+    log = tmp_path / "check.log"
+    log.write_text("id_op = 1e-6\ngm_ac = 2e-5\ns_low = nan\n")
+    with pytest.raises(spice.SpiceError, match="s_low"):
+        check.parse(log, tmp_path / "check.sp")
+
+
+# AGAINST A DIRECT .op (needs the tables from make lut)
+def test_between_grid_points_against_direct_op(tmp_path):
+    vgs, vds, vsb = 0.33, 0.475, 0.3
+    table = lookup("sg13_lv_nmos", "tt", 27, 2.0, 0.5, vds, vsb, vgs=vgs, directory=LUT_DIR)
+    deck = ("* gilt interpolation test\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n"
+            f"vg g 0 {vgs}\nvd d 0 {vds}\nvb b 0 {-vsb}\n"
+            "x1 d g 0 b sg13_lv_nmos w=2u l=0.5u ng=1\n.control\nset num_threads=1\nop\n"
+            "print @n.x1.nsg13_lv_nmos[ids] @n.x1.nsg13_lv_nmos[gm]\n.endc\n.end\n")
+    folder = spice.run(spice.Job(tmp_path / "op", deck))
+    printed = dict(re.findall(r"^@n\.x1\.nsg13_lv_nmos\[(\w+)\] = (\S+)$",
+                              (folder / "run.log").read_text(), re.MULTILINE))
+    printed = {key: float(value) for key, value in printed.items()}
+    assert table["ids"] == pytest.approx(printed["ids"], rel=0.05)
+    assert table["gm"] == pytest.approx(printed["gm"], rel=0.05)

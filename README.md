@@ -13,11 +13,12 @@ On a fresh machine, from the repository root:
     python3 -m venv .venv
     .venv/bin/pip install -e '.[test]'
 
-The packages come from PyPI (numpy, scipy, pandas, matplotlib, klayout and pytest). None is replaced.
+The packages come from PyPI (numpy, scipy, pandas, matplotlib, pillow, klayout and pytest). None is replaced.
 
 ## Running
 
-The main job builds every layout and schematic and runs sign-off:
+The main job builds the lookup tables and cross-checks them, builds every layout and schematic, and runs
+sign-off:
 
     make all
 
@@ -35,6 +36,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 
 | path | contents |
 |---|---|
+| `gilt/spice` | batch ngspice runs and the raw-file reader |
+| `gilt/lut` | gm/ID lookup tables, lookups, their cross-check and charts |
 | `gilt/layout` | technology, MOS rows, contacts and vias, guard rings, the cells |
 | `gilt/netlist` | SPICE schematics written from the sizing record |
 | `design/cells.sizes.json` | provisional sizes of the first cells |
