@@ -3,9 +3,9 @@ BUILD := build
 CELLS := inpair chopper
 LUT_STAMP := $(BUILD)/lut/.built
 
-.PHONY: all layout netlist lut lutcheck lut-plots signoff test clean
+.PHONY: all layout netlist lut lutcheck lut-plots opcheck signoff test clean
 
-all: lutcheck signoff
+all: lutcheck opcheck signoff
 
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 
@@ -25,6 +25,12 @@ $(LUT_STAMP): gilt/lut/grid.py gilt/lut/build.py gilt/spice/__init__.py
 
 lutcheck: lut
 	$(PYTHON) -m gilt.lut.check --lut $(BUILD)/lut --out $(BUILD)/lutcheck
+
+# opcheck reads the tables but does not rebuild them, because the faults run it in a copy of the
+# project whose file times may make the tables look stale
+opcheck:
+	$(PYTHON) -m gilt.sizer.opcheck --lut $(BUILD)/lut --out $(BUILD)/opcheck --cells \
+		--cases tests/cases/opcheck.cases.json
 
 lut-plots: lut
 	$(PYTHON) -m gilt.lut.plots $(BUILD)/lut-plots

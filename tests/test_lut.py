@@ -1,38 +1,16 @@
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from gilt import checks as checks_module
 from gilt import spice
 from gilt.lut import check, grid
 from gilt.lut.build import stack_small_signal
-from gilt.lut.lookup import (LUT_DIR, OffGridError, TableError, UnknownDeviceError, inversion_coefficient,
-                             lookup, thermal_voltage)
+from gilt.lut.lookup import LUT_DIR, OffGridError, TableError, UnknownDeviceError, inversion_coefficient, lookup
 
-UT = thermal_voltage(27)
-N = 1.3
-
-
-def synthetic(directory, device="sg13_lv_nmos", corner="tt", temp=27):
-    """A table on the real VGS, VDS and VSB axes filled from a closed-form EKV-like law."""
-    widths, lengths = np.array([1.0, 10.0]), np.array([0.13, 10.0])
-    vsb, vds, vgs = np.array(grid.VSB), grid.vds_axis(), grid.vgs_axis()
-    W, L, S, D, G = np.meshgrid(widths, lengths, vsb, vds, vgs, indexing="ij")
-    u = (G - 0.3 - 0.3 * S) / (2 * N * UT)
-    soft = np.logaddexp(0, u)
-    sigmoid = 1 / (1 + np.exp(-u))
-    scale = 1e-7 * W / L * (1 + 0.1 * D) * (1 - np.exp(-D / UT))
-    ids = scale * soft ** 2
-    gm = scale * 2 * soft * sigmoid / (2 * N * UT)
-    data = {"ids": ids, "gm": gm, "gds": ids * 0.05 + 1e-15, "gmb": gm * 0.2, "cgg": 1e-15 * W * L + 0 * G,
-            "cgs": 0.7e-15 * W * L + 0 * G, "cgd": 1e-17 * W + 0 * G, "ige": 1e-15 * W * L + 0 * G,
-            "sid": 4 * 1.38e-23 * 300 * gm, "sfl": 1e-22 * gm ** 2 / (W * L) * 1e10}
-    path = Path(directory) / device / f"{corner}_{temp}.npz"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    np.savez(path, widths=widths, lengths=lengths, vsb=vsb, vds=vds, vgs=vgs, temp=temp, **data)
-    return Path(directory)
+from synthetic_lut import N, UT, synthetic
 
 
 @pytest.fixture(scope="module")
@@ -159,13 +137,13 @@ def test_listed_miss_does_not_fail_but_stays_reported():
 
 @pytest.mark.parametrize("errors", [(1.0, -3.0), (-3.0, 1.0)])
 def test_worst_picks_the_largest_magnitude_in_either_order(errors):
-    assert check.worst(rows_of(*errors))["gm"]["error_pct"] == -3.0
+    assert checks_module.worst(rows_of(*errors))["gm"]["error_pct"] == -3.0
 
 
 def test_garbled_miss_list_fails(tmp_path):
     path = tmp_path / "misses.csv"
     path.write_text("corner,temp,point,quantity,reason\ntt,warm,p0,gm,bad\n")
-    with pytest.raises(ValueError, match="garbled"):
+    with pytest.raises(checks_module.MissListError, match="garbled"):
         check.listed_misses(path)
 
 

@@ -1,7 +1,6 @@
 """Cross-check of the lookup tables against fresh ngspice .op, .ac and .noise runs."""
 
 import argparse
-import csv
 import math
 import re
 import sys
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from gilt import spice
+from gilt import checks, spice
 from gilt.lut import grid
 from gilt.lut.lookup import LUT_DIR, lookup
 
@@ -20,6 +19,7 @@ LOW_FREQUENCY = 1e-3
 QUANTITIES = ("ids", "gm", "sid", "sfl", "vn_thermal", "vn_flicker_1hz")
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 MISSES = CASES / "lutcheck_misses.csv"
+KEY = ("corner", "temp", "point", "quantity")
 
 
 @dataclass(frozen=True)
@@ -116,46 +116,13 @@ def simulated(values, high_frequency):
             "vn_thermal": math.sqrt(sid) / gm, "vn_flicker_1hz": math.sqrt(sfl) / gm}
 
 
-def error_pct(table, simulation):
-    return 100.0 * (table - simulation) / simulation
-
-
 def listed_misses(path=MISSES):
-    """Known misses: (corner, temp, label, quantity) -> reason."""
-    if not Path(path).is_file():
-        return {}
-    with open(path, newline="") as stream:
-        rows = list(csv.DictReader(stream))
-    misses = {}
-    for row in rows:
-        try:
-            misses[(row["corner"], int(row["temp"]), row["point"], row["quantity"])] = row["reason"]
-        except (KeyError, ValueError):
-            raise ValueError(f"{path}: garbled row {row}") from None
-    return misses
+    """Known misses: (corner, temp, point, quantity) -> reason."""
+    return checks.listed_misses(path, KEY)
 
 
 def judge(rows, misses, limit=LIMIT_PCT):
-    """Mark each row pass, miss (unlisted, fails the check) or listed (a known miss)."""
-    for row in rows:
-        key = (row["corner"], row["temp"], row["point"], row["quantity"])
-        over = not abs(row["error_pct"]) <= limit     # NaN counts as over
-        if over:
-            row["status"] = "listed" if key in misses else "miss"
-        else:
-            row["status"] = "pass"
-        row["reason"] = misses.get(key, "")
-    return rows
-
-
-def worst(rows):
-    """Largest absolute error per quantity, with where it occurs."""
-    result = {}
-    for row in rows:
-        current = result.get(row["quantity"])
-        if current is None or abs(row["error_pct"]) > abs(current["error_pct"]) or math.isnan(row["error_pct"]):
-            result[row["quantity"]] = row
-    return result
+    return checks.judge(rows, misses, KEY, limit)
 
 
 def run_check(directory=LUT_DIR, out=Path("build/lutcheck"), corners=grid.CORNERS, temps=grid.TEMPS,
@@ -186,7 +153,7 @@ def run_check(directory=LUT_DIR, out=Path("build/lutcheck"), corners=grid.CORNER
                          "width_um": point.width, "length_um": point.length, "vds": point.vds,
                          "vsb": point.vsb, "vgs": round(vgs, 5), "quantity": quantity,
                          "table": table[quantity], "simulated": simulation[quantity],
-                         "error_pct": error_pct(table[quantity], simulation[quantity])})
+                         "error_pct": checks.error_pct(table[quantity], simulation[quantity])})
     return rows
 
 
@@ -201,7 +168,7 @@ def main(argv=None):
     Path(args.out).mkdir(parents=True, exist_ok=True)
     frame.to_csv(Path(args.out) / "lutcheck.csv", index=False)
     print("worst error per quantity (table against simulation):")
-    for quantity, row in worst(rows).items():
+    for quantity, row in checks.worst(rows).items():
         print(f"  {quantity:15s} {row['error_pct']:+7.2f} %  {row['point']} at {row['corner']}, {row['temp']} C")
     listed = frame[frame.status == "listed"]
     for _, row in listed.iterrows():

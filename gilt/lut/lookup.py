@@ -115,16 +115,18 @@ class Table:
             result[quantity] = value
         return result
 
-    def at(self, width, length, vds, vsb, vgs=None, gm_id=None):
-        """All quantities at one bias, given either VGS or gm/ID."""
-        if (vgs is None) == (gm_id is None):
-            raise ValueError("give exactly one of vgs and gm_id")
+    def at(self, width, length, vds, vsb, vgs=None, gm_id=None, ids=None):
+        """All quantities at one bias, given exactly one of VGS, gm/ID and the finger's drain current."""
+        if sum(value is not None for value in (vgs, gm_id, ids)) != 1:
+            raise ValueError("give exactly one of vgs, gm_id and ids")
         profile = self.profile(width, length, vds, vsb)
         gm_id_curve = np.exp(profile["gm"] - profile["ids"])
         if gm_id is not None:
             if vds <= 0:
                 raise OffGridError("gm/ID is not defined at VDS = 0")
             vgs = self._solve_vgs(profile, gm_id_curve, gm_id)
+        if ids is not None:
+            vgs = self._solve_current(profile, ids)
         low, weight = _bracket(self.vgs, vgs, "VGS")
         values = {quantity: float(np.exp((1 - weight) * logs[low] + weight * logs[low + 1]))
                   for quantity, logs in profile.items()}
@@ -157,6 +159,21 @@ class Table:
             else:
                 right = middle
         return 0.5 * (left + right)
+
+    def _solve_current(self, profile, target):
+        logs = profile["ids"]
+        if not target > 0:
+            raise OffGridError(f"drain current {target:g} A is not positive")
+        goal = math.log(target)
+        if goal < logs[0] or goal > logs[-1]:
+            raise OffGridError(f"a finger current of {target:.4g} A lies outside the grid, "
+                               f"{math.exp(logs[0]):.3g} to {math.exp(logs[-1]):.3g} A")
+        low = int(np.searchsorted(logs, goal, side="right") - 1)
+        low = min(max(low, 0), len(logs) - 2)
+        if not logs[low] <= goal <= logs[low + 1]:
+            raise OffGridError(f"the drain current is not monotonic in VGS near {target:.4g} A")
+        weight = (goal - logs[low]) / (logs[low + 1] - logs[low])
+        return float(self.vgs[low] + weight * (self.vgs[low + 1] - self.vgs[low]))
 
     def _derive(self, values, vgs, width, curve):
         ut = thermal_voltage(self.temp)
@@ -200,6 +217,8 @@ def table(device, corner, temp, directory=str(LUT_DIR)):
     return Table(table_path(directory, device, corner, temp))
 
 
-def lookup(device, corner, temp, width, length, vds, vsb, *, gm_id=None, vgs=None, directory=LUT_DIR):
+def lookup(device, corner, temp, width, length, vds, vsb, *, gm_id=None, vgs=None, ids=None,
+           directory=LUT_DIR):
     """Every recorded and derived quantity of one finger at one bias."""
-    return table(device, corner, temp, str(directory)).at(width, length, vds, vsb, vgs=vgs, gm_id=gm_id)
+    return table(device, corner, temp, str(directory)).at(width, length, vds, vsb, vgs=vgs, gm_id=gm_id,
+                                                          ids=ids)

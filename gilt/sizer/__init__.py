@@ -1,0 +1,133 @@
+"""Device sizing from gm/ID, L and ID, and switch sizing from on-resistance."""
+
+import math
+from dataclasses import asdict, dataclass
+
+from gilt.lut import grid
+from gilt.lut.lookup import LUT_DIR, lookup
+
+MAX_FINGERS = 64      # more fingers than this is a different placement problem
+MIN_FRACTION = 0.5    # a request below half a finger of the narrowest width cannot be met
+ROUNDING = 0.05       # finger rounding that moves the current density by less than this is taken widest-first
+
+
+class SizingError(ValueError):
+    """A request that no characterised finger width and count can meet."""
+
+
+@dataclass
+class Sized:
+    name: str
+    device: str
+    kind: str                 # "gm_id" or "switch"
+    corner: str
+    temp: int
+    finger_width: float       # um
+    fingers: int
+    length: float             # um, a stack for 20, 40 and 60
+    vds: float
+    vsb: float
+    vgs: float
+    ids: float                # A, whole device
+    gm: float
+    gds: float
+    gmb: float
+    cgg: float
+    cgs: float
+    cgd: float
+    ig: float
+    sid: float                # A^2/Hz
+    sfl: float                # A^2/Hz at 1 Hz
+    gm_id: float
+    requested_gm_id: float = None
+    ron: float = None         # ohm, switches
+
+    @property
+    def width(self):
+        return self.finger_width * self.fingers
+
+    def record(self):
+        data = asdict(self)
+        data["width"] = self.width
+        return data
+
+
+EXTENSIVE = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "ig", "sid", "sfl")
+
+
+def _scaled(finger, fingers):
+    return {key: finger[key] * fingers for key in EXTENSIVE}
+
+
+def size(name, device, gm_id, length, drain_current, vds, vsb, corner="tt", temp=27, finger_width=None,
+         fingers=None, directory=LUT_DIR):
+    """Finger width and count for a gm/ID, L and ID, and the device's predicted small-signal figures.
+
+    The predicted gm is gm/ID from the table times the drain current. With the
+    finger width and count both given, only VGS and the figures are found.
+    """
+    widths = grid.WIDTHS if finger_width is None else (finger_width,)
+    if not drain_current > 0:
+        raise SizingError(f"{name}: drain current {drain_current:g} A is not positive")
+    if fingers is not None and fingers > MAX_FINGERS:
+        raise SizingError(f"{name}: {fingers} fingers is more than the limit of {MAX_FINGERS}")
+    if finger_width is not None and fingers is not None:
+        return _complete(name, device, corner, temp, finger_width, fingers, length, vds, vsb,
+                         drain_current, gm_id, directory)
+    choices = []
+    for width in widths:
+        finger = lookup(device, corner, temp, width, length, vds, vsb, gm_id=gm_id, directory=directory)
+        exact = drain_current / finger["ids"]
+        count = fingers if fingers is not None else max(1, round(exact))
+        if exact < MIN_FRACTION and fingers is None:
+            continue
+        if count > MAX_FINGERS:
+            continue
+        error = abs(count / exact - 1)
+        choices.append((error > ROUNDING, -width, error, count, width))
+    if not choices:
+        narrow = lookup(device, corner, temp, min(widths), length, vds, vsb, gm_id=gm_id, directory=directory)
+        exact = drain_current / narrow["ids"]
+        if exact < MIN_FRACTION:
+            raise SizingError(f"{name}: {drain_current:.3g} A at gm/ID {gm_id:g} needs {exact:.2f} of a "
+                              f"{min(widths):g} um finger, less than half the narrowest finger")
+        raise SizingError(f"{name}: {drain_current:.3g} A at gm/ID {gm_id:g} needs more than "
+                          f"{MAX_FINGERS} fingers of {max(widths):g} um")
+    *_, count, width = min(choices)
+    return _complete(name, device, corner, temp, width, count, length, vds, vsb, drain_current, gm_id,
+                     directory)
+
+
+def _complete(name, device, corner, temp, width, count, length, vds, vsb, drain_current, gm_id, directory):
+    finger = lookup(device, corner, temp, width, length, vds, vsb, ids=drain_current / count,
+                    directory=directory)
+    figures = _scaled(finger, count)
+    figures["gm"] = finger["gm_id"] * drain_current
+    return Sized(name, device, "gm_id", corner, temp, width, count, length, vds, vsb, finger["vgs"],
+                 gm_id=finger["gm_id"], requested_gm_id=gm_id, **figures)
+
+
+def switch_bias(device, signal, supply):
+    """VGS, VSB of a fully-on switch passing a signal at the given level."""
+    if grid.DEVICES.get(device) == +1:
+        return supply - signal, signal
+    return signal, supply - signal
+
+
+def size_switch(name, device, ron_max, signal, supply=1.2, length=0.13, corner="ss", temp=0,
+                finger_width=None, fingers=None, directory=LUT_DIR):
+    """Least total width whose on-resistance at the signal level is at most ron_max."""
+    vgs, vsb = switch_bias(device, signal, supply)
+    widths = grid.WIDTHS if finger_width is None else (finger_width,)
+    choices = []
+    for width in widths:
+        finger = lookup(device, corner, temp, width, length, 0.0, vsb, vgs=vgs, directory=directory)
+        count = fingers if fingers is not None else max(1, math.ceil(1 / (ron_max * finger["gds"])))
+        if count <= MAX_FINGERS:
+            choices.append((count * width, count, width, finger))
+    if not choices:
+        raise SizingError(f"{name}: {ron_max:g} ohm needs more than {MAX_FINGERS} fingers")
+    _, count, width, finger = min(choices, key=lambda choice: choice[:3])
+    figures = _scaled(finger, count)
+    return Sized(name, device, "switch", corner, temp, width, count, length, 0.0, vsb, vgs,
+                 gm_id=finger["gm_id"], ron=1 / figures["gds"], **figures)

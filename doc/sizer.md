@@ -1,0 +1,41 @@
+# Sizer
+
+The sizer turns a request of gm/ID, L, drain current, VDS and VSB at one corner and temperature into a
+finger width from the characterised set (1, 2, 5 or 10 um) and a number of fingers. For each width it looks up
+the finger current at the requested gm/ID and rounds the drain current over it to whole fingers. Among the
+widths whose rounding moves the current density by less than 5 %, the widest is taken, so that the device has
+the fewest fingers. Otherwise the width with the least rounding wins. VGS is then solved for the exact finger
+current, and the predicted gm is the table's gm/ID at that point times the drain current. Stacks of 20, 40
+and 60 um are sized the same way.
+
+A switch is sized for on-resistance instead. The gate is at the supply (NMOS) or at ground (PMOS), the
+signal level sets VGS and VSB, and the least total width whose 1/gds at VDS = 0 meets the limit is taken.
+
+| limit | value | reason |
+|---|---|---|
+| fingers | 64 at most | beyond that the device is a placement problem of its own |
+| narrowest request | half a finger of 1 um | below it the finger would run far from the requested density |
+
+Requests off the table raise the lookup's `OffGridError`, and a request that no width and count can meet
+raises `SizingError`.
+
+## The .op check
+
+`make opcheck` sizes every device of `tests/cases/opcheck.cases.json` at each of its five corner and
+temperature points, and the provisional devices of `inpair` and `chopper` at their own points. Each device is
+simulated alone with `.op` for ID and `.ac` at 1 Hz for gm (gds for a switch, from an AC source on the
+drain at VDS = 0). Both must agree with the sizer within 5 %. The case set covers both devices, weak,
+moderate and strong inversion, L from 0.13 to 10 um, a 40 um NMOS stack, a 60 um PMOS stack and two switches.
+
+| quantity | worst error | where |
+|---|---|---|
+| ID | −0.72 % | NMOS, gm/ID 25, L 10 um, tt, 27 °C |
+| gm | −1.21 % | the same device |
+| gds (switch) | +0.33 % | chopper PMOS, ss, 0 °C |
+
+Figures from `make opcheck` (54 sized devices, 92 comparisons, no miss). The provisional pair, 4 fingers of
+10 um by 10 um at 400 nA, runs at gm/ID 29 at tt, 27 °C, and the chopper NMOS of 1 um by 0.13 um has
+2.14 kΩ at 0.35 V at ss, 0 °C.
+
+The fault `gmid_inverted` makes the lookup return ID/gm where gm/ID is asked. signoff plants it in a copy of
+the project, where `make opcheck` fails and prints `opcheck FAILED`.
