@@ -3,7 +3,8 @@ Design review
 
 The table keeps every failing case found in a review of the amplifier, its severity, the fix and the test or
 run that covers it. Rows R1 to R12 come from the review of the plan before any design work. Rows R13 to R15
-come from a second reading of the plan and the specification, in which nothing was simulated. A row whose
+come from a second reading of the plan and the specification, in which nothing was simulated. Rows R16 to
+R19 were found while taking the first sized netlist to its operating point. A row whose
 part is not built yet names the stage that will cover it, and its rule is kept in the row until then.
 
 .. list-table::
@@ -21,28 +22,33 @@ part is not built yet names the stage that will cover it, and its rule is kept i
      - high
      - ``vcm`` near 0.35 V from a replica of pair and tail. The sizing code sums VDSsat plus 50 mV for every
        device of the stack at every corner and temperature.
-     - open: amplifier sizing (headroom test at ff, 100 °C) and the goal ``op.margin_mv`` at all 15 points
+     - ``make sizes`` sums every margin at all 15 points (smallest 40.4 mV on paper, ss, 100 °C), and
+       ``tests/test_amp.py`` holds the table margins to the settled netlist within 30 mV at tt, 27 °C. The
+       same test at ff, 100 °C is a listed miss. The goal ``op.margin_mv`` waits for the op bench.
    * - R2
      - With the chopper static, ``CHp`` does nothing, so the PMOS sources' 1/f noise counts in full and the
        total reaches 164 to 241 nV/rtHz against 100.
      - high
      - Noise budget per device from ``sid`` and ``sfl``. PMOS sources are series stacks, L of 40 um or more
        and over 200 um² each, with 400 nA a side in the pair.
-     - open: amplifier sizing (budget against ``.noise``) and the row ``noise_1k`` at ss and ff, 100 °C
+     - The budget is computed per device (83.3 nV/rtHz on paper at ss, 100 °C). The PMOS sources are 9
+       units of 2 um by 60 um (1080 um² a side). The comparison with ``.noise`` in ``tests/test_amp.py`` is a
+       listed miss (78 to 87 nV/rtHz against 67 at tt, 27 °C). The row ``noise_1k`` waits for the bench.
    * - R3
      - The pseudo-resistor spans 1e13 Ω cold to 7e9 Ω hot while the pair's gate leakage flows through it.
        Hot, the static high-pass corner rises to kHz. Cold, the summing node drops by 0.2 to 0.4 V.
      - high
      - Pair device and element chosen together by a recorded study (leakage-tracking gate-biased element or
        a thick-oxide pair). Gain taken at the peak of the response. Tables record gate current.
-     - open: amplifier sizing (study in the amplifier notes), ``op.vsum_mv`` and ``ac.fhp_hz`` at ss 0 °C
-       and ff 100 °C
+     - The study in the amplifier notes (``make study``) chose the thin-oxide pair with per-side
+       leakage-tracking pseudo-resistors. The netlist misses the corner at tt, 100 °C (see R18).
+       ``op.vsum_mv`` and ``ac.fhp_hz`` wait for the benches.
    * - R4
      - The feedback take-off lay inside the flat cell, so no bench could break the loop of the extracted
        netlist for the phase-margin row or the ``miller_removed`` fault.
      - high
      - Feedback pins ``fbp`` and ``fbn`` joined to the outputs by every bench but the loop bench.
-     - open: netlist stage (ports) and the loop bench on the extracted netlist
+     - The netlist has the ports (``design/chopamp.spice``). The loop bench is open.
    * - R5
      - Starting the chop bench from the static phase-A point stores the pair's offset on the summing nodes,
        where it leaks away over seconds, so a 3 ms window sees an auto-zeroed amplifier.
@@ -84,7 +90,8 @@ part is not built yet names the stage that will cover it, and its rule is kept i
      - medium
      - ``rst`` closes T-switches from the summing nodes to ``vcm``. Their middle node stays on ``vcm`` while
        open.
-     - open: startup bench, goal ``startup.startup_us`` (listed in ``signoff/pending``)
+     - The T-switches are in the netlist. The startup bench is open (goal ``startup.startup_us`` in
+       ``signoff/pending``).
    * - R11
      - A second-stage pole above 3·GBW cannot be met at 150 nA and 1.15 pF, and is not needed because the
        loop crosses over at 2 to 4 kHz.
@@ -103,7 +110,9 @@ part is not built yet names the stage that will cover it, and its rule is kept i
      - high
      - The CMFB senses ``fbp`` and ``fbn``, not ``outp`` and ``outn``, so the probe breaks the whole
        common-mode loop. A loop gain with no crossover is a failed measurement, not a pass.
-     - not built yet: amplifier netlist and loop bench. Listed as ``chopamp:goals:loop.cm_pm_deg``.
+     - fixed in the netlist: the CMFB senses ``fbp`` and ``fbn``. The loop bench, and its rule that a loop
+       gain with no crossover fails, are not built yet (``chopamp:goals:loop.cm_pm_deg``). The crossover
+       rule is in ``gilt.benchpost.loop`` with its tests.
    * - R14
      - With ``rst`` high the summing nodes are clamped and the loop is open, so second-stage mismatch drives
        the outputs apart. On release Cfb holds that difference, which acts as a pair offset of several mV
@@ -112,7 +121,9 @@ part is not built yet names the stage that will cover it, and its rule is kept i
      - medium
      - Reset also shorts ``outp`` to ``outn`` and releases the summing-node switches first. The startup bench
        runs with mismatch and ends ``startup_us`` only when the ripple is within its goal too.
-     - not built yet: amplifier netlist and startup bench. Listed as ``chopamp:goals:startup.startup_us``.
+     - fixed in the netlist: reset shorts the outputs, cuts the feedback network from them and releases the
+       summing nodes two inverter delays before the outputs. The startup bench with mismatch is not built
+       yet (``chopamp:goals:startup.startup_us``).
    * - R15
      - Pseudo-resistor mismatch under hot gate leakage leaves a summing-node difference that the chopper
        turns into an offset of a few mV and a ripple above 100 mVpp. It builds up over tens of milliseconds,
@@ -123,3 +134,35 @@ part is not built yet names the stage that will cover it, and its rule is kept i
        state (summing-node difference set so that the mean current into each node over a clock period is
        zero).
      - not built yet: chop bench. Listed as ``chopamp:goals:chop.ripple_mvpp``.
+   * - R16
+     - The amplifier has a second DC state, with both outputs at ground, the pseudo-resistors off, the
+       summing nodes floating low and the tail starved. A plain ``.op`` of the closed loop finds it at every
+       corner.
+     - high
+     - Reset at power-up, and every DC analysis started from a state settled from reset (``.nodeset`` from a
+       transient).
+     - ``make ampcheck``: at tt, 27 °C the ``.op`` lands on the settled state. At ss, 0 °C and ff, 100 °C it
+       still lands in the second state (listed).
+   * - R17
+     - A CMFB that drives the gates of the long PMOS sources sees a mirror pole of 10 to 50 kHz and rang at
+       11 to 15 kHz in transient, with the outputs swinging 0.25 to 0.52 V.
+     - high
+     - The CMFB steers 180 nA of the tail through a short NMOS mirror, and its sensing pairs run in moderate
+       inversion to keep the common-mode crossover low.
+     - ``make ampcheck`` (no ringing in the settled state at tt, 27 °C and ss, 0 °C). The common-mode phase
+       margin waits for the loop bench.
+   * - R18
+     - At 100 °C the bias diode of each pseudo-resistor passes less than its own zero-VSG leakage, works in
+       triode, and leaves the pseudo-resistor's saturation current far above the pair's leakage. At tt,
+       100 °C the pseudo-resistor shows 14 nS at 5 pA, the static high-pass corner lands near 15 kHz and the
+       gain at 1 kHz drops to 17 dB.
+     - high
+     - open (attempt 1 of the summing node). A bias diode with a much lower zero-VSG current is needed.
+     - ``.noise`` at tt, 100 °C in the amplifier notes; rows ``gain`` and ``noise_1k`` stay pending.
+   * - R19
+     - At ff, 100 °C the amplifier settles after reset about 0.1 V above ``vcm`` and then runs apart in
+       differential mode within 5 ms. Separately, the PMOS mirror gates on ``bp`` leak a few nA there and pull
+       the PMOS currents about 10 % low.
+     - high
+     - The PMOS reference runs at two units. The differential runaway is open.
+     - ``make ampcheck`` (listed misses in ``tests/cases/ampcheck_misses.csv``).

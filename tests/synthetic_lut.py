@@ -23,7 +23,8 @@ def synthetic(directory, device="sg13_lv_nmos", corner="tt", temp=27):
     gm = scale * 2 * soft * sigmoid / (2 * N * UT)
     data = {"ids": ids, "gm": gm, "gds": ids * 0.05 + 1e-15, "gmb": gm * 0.2, "cgg": 1e-15 * W * L + 0 * G,
             "cgs": 0.7e-15 * W * L + 0 * G, "cgd": 1e-17 * W + 0 * G, "ige": 1e-15 * W * L + 0 * G,
-            "sid": 4 * 1.38e-23 * 300 * gm, "sfl": 1e-22 * gm ** 2 / (W * L) * 1e10}
+            "sid": 4 * 1.38e-23 * 300 * gm, "sfl": 1e-22 * gm ** 2 / (W * L) * 1e10,
+            "vdss": 0.1 + 0 * G}
     path = Path(directory) / device / f"{corner}_{temp}.npz"
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savez(path, widths=widths, lengths=lengths, vsb=vsb, vds=vds, vgs=vgs, temp=temp, **data)

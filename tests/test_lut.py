@@ -103,7 +103,8 @@ def test_inversion_coefficient_refuses_a_ratio_above_one():
 # STACKS
 def segment(**values):
     base = {"ids": np.array([1e-6]), "sid": np.array([1.0]), "sfl": np.array([1.0]), "cgg": np.array([1.0]),
-            "cgs": np.array([0.5]), "cgd": np.array([0.1]), "ige": np.array([0.0]), "gmb": np.array([0.0])}
+            "cgs": np.array([0.5]), "cgd": np.array([0.1]), "ige": np.array([0.0]), "gmb": np.array([0.0]),
+            "vdss": np.array([0.1])}
     base.update({key: np.array([value]) for key, value in values.items()})
     return base
 

@@ -60,6 +60,7 @@ def stack_small_signal(segments):
     result["cgs"] = segments[0]["cgs"]
     result["cgd"] = segments[-1]["cgd"]
     result["ige"] = sum(segment["ige"] for segment in segments)
+    result["vdss"] = segments[0]["vdss"]   # the source segment sees the whole VGS
     return result
 
 

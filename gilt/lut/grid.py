@@ -14,7 +14,7 @@ VDS_STEP = 0.05
 VSB = tuple(np.round(np.arange(0.0, 1.0001, 0.2), 3))
 VMAX = 1.2
 
-QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "ige", "sid", "sfl")
+QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "ige", "sid", "sfl", "vdss")
 
 
 def vgs_axis():

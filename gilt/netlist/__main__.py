@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from gilt import sizing
+from gilt.netlist import chopamp
 from gilt.netlist.cells import WRITERS
 
 
@@ -12,9 +13,12 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     outdir = Path(argv[0])
-    names = argv[1:] or list(WRITERS)
-    record = sizing.load(need=names)
+    names = argv[1:] or list(WRITERS) + ["chopamp"]
     outdir.mkdir(parents=True, exist_ok=True)
+    if "chopamp" in names:
+        print(f"wrote {chopamp.write(outdir)}")
+        names = [name for name in names if name != "chopamp"]
+    record = sizing.load(need=names)
     for name in names:
         path = outdir / f"{name}.spice"
         path.write_text(WRITERS[name](record[name]))

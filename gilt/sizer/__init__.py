@@ -39,6 +39,7 @@ class Sized:
     sid: float                # A^2/Hz
     sfl: float                # A^2/Hz at 1 Hz
     gm_id: float
+    vdss: float = None        # V, drain saturation voltage from the table
     requested_gm_id: float = None
     ron: float = None         # ohm, switches
 
@@ -104,7 +105,7 @@ def _complete(name, device, corner, temp, width, count, length, vds, vsb, drain_
     figures = _scaled(finger, count)
     figures["gm"] = finger["gm_id"] * drain_current
     return Sized(name, device, "gm_id", corner, temp, width, count, length, vds, vsb, finger["vgs"],
-                 gm_id=finger["gm_id"], requested_gm_id=gm_id, **figures)
+                 gm_id=finger["gm_id"], vdss=finger["vdss"], requested_gm_id=gm_id, **figures)
 
 
 def switch_bias(device, signal, supply):
@@ -130,4 +131,4 @@ def size_switch(name, device, ron_max, signal, supply=1.2, length=0.13, corner="
     _, count, width, finger = min(choices, key=lambda choice: choice[:3])
     figures = _scaled(finger, count)
     return Sized(name, device, "switch", corner, temp, width, count, length, 0.0, vsb, vgs,
-                 gm_id=finger["gm_id"], ron=1 / figures["gds"], **figures)
+                 gm_id=finger["gm_id"], vdss=finger["vdss"], ron=1 / figures["gds"], **figures)

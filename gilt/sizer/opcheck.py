@@ -74,6 +74,26 @@ def cell_devices(record, directory=LUT_DIR):
     return sized
 
 
+AMP_POINTS = (("tt", 27), ("ss", 0), ("ff", 100))
+
+
+def amp_devices(directory=LUT_DIR):
+    """The amplifier's biased devices, each at the VDS and VSB that its budget gives, at three points."""
+    from gilt.amp.budget import Point, evaluate
+    from gilt.netlist.chopamp import design_from_record
+
+    design = design_from_record()
+    sized = []
+    for corner, temp in AMP_POINTS:
+        result = evaluate(design, Point(corner, temp))
+        for name, (vds, vsb) in result["bias"].items():
+            device = design.device(name)
+            sized.append(size(f"chopamp.{name}", device.model, None, device.length, device.current,
+                              round(vds, 4), round(vsb, 4), corner, temp, finger_width=device.finger_width,
+                              fingers=device.fingers, directory=directory))
+    return sized
+
+
 def deck(sized):
     sign = grid.DEVICES[sized.device]
     count = grid.segments(sized.length)
@@ -149,10 +169,13 @@ def main(argv=None):
     parser.add_argument("--out", default="build/opcheck")
     parser.add_argument("--cases", action="append", default=[])
     parser.add_argument("--cells", action="store_true", help="also the provisional sizes of the first cells")
+    parser.add_argument("--amp", action="store_true", help="also the biased devices of chopamp")
     args = parser.parse_args(argv)
     devices = []
     if args.cells:
         devices += cell_devices(sizing.load(need=("inpair", "chopper")), args.lut)
+    if args.amp:
+        devices += amp_devices(args.lut)
     for path in args.cases:
         devices += cases(path, args.lut)
     if not devices:

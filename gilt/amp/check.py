@@ -1,0 +1,240 @@
+"""The chopamp netlist at its operating point: settled from reset, then solved with .op."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import pandas as pd
+
+from gilt import spice
+from gilt.amp import design as amp
+from gilt.amp.budget import Point, evaluate
+from gilt.lut import grid
+from gilt.netlist.chopamp import design_from_record
+
+CAPACITOR_CORNER = {"ss": "cap_wcs", "ff": "cap_bcs"}
+POINTS = (("tt", 27), ("ss", 0), ("ff", 100))
+SATURATED = ("tail", "input pair", "NMOS cascode", "PMOS cascode", "PMOS source, fixed", "PMOS source, CMFB part",
+             "second stage", "second-stage load", "CMFB tail")
+NODES = {"vcm": "v(vcm)", "vtail": "v(xdut.tail)", "vd1": "v(xdut.dp)", "o1": "v(xdut.o1p)", "q": "v(xdut.qp)",
+         "vsum": "v(xdut.sp)", "out": "v(outp)"}
+NODE_TOLERANCE = 0.04      # V, node against the table budget
+MISSES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "ampcheck_misses.csv"
+SETTLE = 5e-3              # s of transient after reset before the state is taken
+
+
+class CheckError(RuntimeError):
+    """An operating point that is missing or not the designed one."""
+
+
+def header(corner, temp, netlist):
+    capacitors = CAPACITOR_CORNER.get(corner, "cap_typ")
+    return [f".lib cornerMOSlv.lib mos_{corner}", f".lib cornerCAP.lib {capacitors}", f".include {netlist}",
+            f".temp {temp}"]
+
+
+def sources(ramp):
+    if ramp:
+        supply = ["vdd vdd 0 pwl(0 0 20u 1.2)", "ib vdd ibias pwl(0 0 20u 45n)",
+                  "vrst rst 0 pwl(0 0 20u 1.2 300u 1.2 310u 0)"]
+    else:
+        supply = ["vdd vdd 0 1.2", "ib vdd ibias 45n", "vrst rst 0 0"]
+    return supply + ["vclk clk 0 0", "vinp inp 0 0.35", "vinn inn 0 0.35", "cl1 outp 0 1p", "cl2 outn 0 1p",
+                     "xdut vdd 0 inp inn outp outn outp outn ibias clk rst vcm chopamp"]
+
+
+def settle_deck(corner, temp, netlist, design=None):
+    lines = [f"* gilt chopamp settling from reset at {corner}, {temp} C"] + header(corner, temp, netlist)
+    lines += sources(ramp=True)
+    lines += [".options method=gear gmin=1e-15", ".control", "set num_threads=1", "set filetype=binary", "save all"]
+    if design is not None:
+        for device, instance in instances(design):
+            model = "n" + device.model
+            lines.append(f"save @n.{instance}.{model}[vds] @n.{instance}.{model}[vdss] @n.{instance}.{model}[ids]")
+    lines += [f"tran 1u {SETTLE:g} uic", "write settle.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def last_values(raw):
+    """Every saved vector at the end of the transient, keyed as ngspice prints them."""
+    plot = spice.read_raw(raw)[0]
+    values = {}
+    for name, vector in plot.items():
+        if name.startswith("_"):
+            continue
+        key = name[2:-1] if name.startswith(("v(@", "i(@")) else name
+        values[key] = vector[-1].real
+    return values
+
+
+def nodeset(raw):
+    """A .nodeset line from the last point of a transient."""
+    plot = spice.read_raw(raw)[0]
+    values = {name: vector[-1].real for name, vector in plot.items()
+              if name.startswith("v(") and name not in ("v(vdd)", "v(ibias)", "v(rst)", "v(clk)", "v(inp)", "v(inn)")}
+    if not values:
+        raise CheckError(f"{raw} holds no node voltage")
+    # Model-internal nodes (name#gp and the like) are left out, as ngspice ignores them with a warning
+    return ".nodeset " + " ".join(f"{name}={value:.6f}" for name, value in sorted(values.items()) if "#" not in name)
+
+
+def instances(design):
+    """(device, ngspice instance name) of every MOS segment."""
+    names = []
+    for device in design.devices:
+        count = grid.segments(device.length)
+        for index in range(count):
+            suffix = "" if count == 1 else f"_{index}"
+            names.append((device, f"xdut.x{device.name.lower()}{suffix}"))
+    return names
+
+
+def op_deck(corner, temp, netlist, nodes, design):
+    lines = [f"* gilt chopamp operating point at {corner}, {temp} C"] + header(corner, temp, netlist)
+    lines += sources(ramp=False) + [nodes, ".options gmin=1e-15", ".control", "set num_threads=1", "op"]
+    lines.append("print " + " ".join(NODES.values()) + " v(outn) i(vdd)")
+    for device, instance in instances(design):
+        model = "n" + device.model
+        for quantity in ("vds", "vdss", "ids"):
+            lines.append(f"print @n.{instance}.{model}[{quantity}]")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(corner, temp, netlist, nodes, frequency):
+    """.noise from the solved operating point, input between inp and inn, output between the outputs."""
+    lines = [f"* gilt chopamp input noise at {corner}, {temp} C"] + header(corner, temp, netlist)
+    lines += [line for line in sources(ramp=False) if not line.startswith(("vinp", "vinn"))]
+    lines += ["vin inp inn dc 0 ac 1", "vcmi inn 0 0.35", nodes, ".options gmin=1e-15", ".control",
+              "set num_threads=1", "op", "print v(outp) v(outn)",
+              f"noise v(outp,outn) vin dec 1 {frequency:g} {frequency * 10:g}", "setplot noise1",
+              "let vn = inoise_spectrum[0]", "print vn", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def input_noise(corner, temp, netlist, design, out, frequency=1e3):
+    """Input-referred density from .noise at the operating point solved from the settled state."""
+    folder = Path(out) / f"noise_{corner}_{temp}"
+    spice.run(spice.Job(folder / "settle", settle_deck(corner, temp, Path(netlist).resolve()), ("settle.raw",),
+                        "settle.sp"))
+    nodes = nodeset(folder / "settle" / "settle.raw")
+    spice.run(spice.Job(folder / "noise", noise_deck(corner, temp, Path(netlist).resolve(), nodes, frequency),
+                        (), "noise.sp"))
+    values = parse(folder / "noise" / "noise.log")
+    if "vn" not in values:
+        raise CheckError(f"{folder / 'noise' / 'noise.log'} printed no noise density")
+    return values
+
+
+PRINTED = re.compile(r"^(\S+) = ([-+0-9.eE]+)$")
+
+
+def parse(log):
+    values = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def listed_misses(path=MISSES):
+    """Known misses of the settled state: (point, item) -> reason."""
+    if not Path(path).is_file():
+        return {}
+    frame = pd.read_csv(path)
+    if list(frame.columns) != ["point", "item", "reason"] or frame.isna().any().any():
+        raise CheckError(f"{path} is garbled: it needs the columns point, item and reason, all filled")
+    return {(row.point, row["item"]): row.reason for _, row in frame.iterrows()}
+
+
+def run_point(corner, temp, netlist, design, out):
+    """The state settled from reset, and the .op solved from it."""
+    folder = Path(out) / f"{corner}_{temp}"
+    spice.run(spice.Job(folder / "settle", settle_deck(corner, temp, Path(netlist).resolve(), design),
+                        ("settle.raw",), "settle.sp"))
+    settled = last_values(folder / "settle" / "settle.raw")
+    nodes = nodeset(folder / "settle" / "settle.raw")
+    spice.run(spice.Job(folder / "op", op_deck(corner, temp, Path(netlist).resolve(), nodes, design), (), "op.sp"))
+    solved = parse(folder / "op" / "op.log")
+    for values, where in ((settled, "settle.raw"), (solved, "op.log")):
+        missing = [name for name in NODES.values() if name not in values]
+        if missing:
+            raise CheckError(f"{folder} {where} has no {', '.join(missing)}")
+    if "i(vdd)" not in solved:
+        raise CheckError(f"{folder / 'op' / 'op.log'} printed no i(vdd)")
+    return settled, solved
+
+
+def judge(values, budget, design):
+    """Rows of node and device checks at one point."""
+    rows = []
+    for name, probe in NODES.items():
+        expected = budget["vcm"] if name == "out" else budget[name]
+        measured = values[probe]
+        rows.append({"item": name, "kind": "node", "budget": expected, "simulated": measured,
+                     "ok": abs(measured - expected) <= NODE_TOLERANCE})
+    segments = {}
+    for device, instance in instances(design):
+        segments.setdefault(device.name, (device, []))[1].append(instance)
+    for name, (device, names) in segments.items():
+        if device.role not in SATURATED:
+            continue
+        model = "n" + device.model
+        try:
+            # A stack's VDS is the sum over its segments, and its VDSsat that of the source segment,
+            # which sees the whole VGS, as in the budget
+            vds = sum(abs(values[f"@n.{instance}.{model}[vds]"]) for instance in names)
+            vdss = abs(values[f"@n.{names[0]}.{model}[vdss]"])
+        except KeyError:
+            raise CheckError(f"no operating point for {names[0]}") from None
+        margin = budget["margins"].get(name, math.nan)
+        rows.append({"item": name, "kind": device.role, "budget": margin, "simulated": vds - vdss,
+                     "ok": vds - vdss >= 0})
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default="build/netlist/chopamp.spice")
+    parser.add_argument("--out", default="build/ampcheck")
+    args = parser.parse_args(argv)
+    design = design_from_record()
+    frames, op_misses = [], []
+    for corner, temp in POINTS:
+        settled, solved = run_point(corner, temp, args.netlist, design, args.out)
+        budget = evaluate(design, Point(corner, temp))
+        frame = pd.DataFrame(judge(settled, budget, design))
+        frame.insert(0, "point", f"{corner} {temp}")
+        frames.append(frame)
+        drift = max(abs(solved[probe] - settled[probe]) for probe in NODES.values())
+        landed = drift <= NODE_TOLERANCE
+        if not landed:
+            op_misses.append(f"{corner} {temp}")
+        print(f"{corner} {temp}: settled outputs {settled['v(outp)']:.3f}/{settled['v(outn)']:.3f} V; .op "
+              f"{'lands on it' if landed else 'lands elsewhere'} (largest node difference {drift * 1e3:.0f} mV, "
+              f"outputs {solved['v(outp)']:.3f} V), supply {-solved['i(vdd)'] * 1e6 + 0.045:.3f} uA")
+    table = pd.concat(frames)
+    misses = listed_misses()
+    table["listed"] = [(row.point, row["item"]) in misses for _, row in table.iterrows()]
+    for _, row in table[(~table.ok) & table.listed].iterrows():
+        print(f"listed miss: {row['item']} at {row.point}: {misses[(row.point, row['item'])]}")
+    failed = int(((~table.ok) & (~table.listed)).sum())
+    with pd.option_context("display.width", 200, "display.max_rows", 300):
+        print(table.to_string(index=False, float_format=lambda value: f"{value:.3f}"))
+    table.to_csv(Path(args.out) / "ampcheck.csv", index=False)
+    if op_misses:
+        print(f"listed miss: the .op solved from the settled state lands in another DC state at {', '.join(op_misses)}")
+    if failed:
+        print(f"ampcheck FAILED: {failed} items off the design")
+        return 1
+    listed = int(((~table.ok) & table.listed).sum())
+    print(f"ampcheck: in the state settled from reset, every item but {listed} listed misses is within "
+          f"{NODE_TOLERANCE * 1e3:.0f} mV of the budget or saturated")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -3,8 +3,9 @@
 gilt sizes weak-inversion analog circuits on IHP SG13G2. It characterises the kit's MOS devices in ngspice,
 sizes circuits from gm/ID lookup tables, writes their SPICE netlists and testbenches, and draws their layouts
 with klayout.db. Its first block is the fully differential chopper-stabilized biosignal amplifier `chopamp`
-of a battery-free UHF sensor tag. Today it draws the amplifier's first central cells, the ABBA input pair
-`inpair` and the chopper `chopper`, and takes them through sign-off.
+of a battery-free UHF sensor tag. Today it sizes the whole amplifier and writes its netlist, and it draws the
+first central cells, the ABBA input pair `inpair` and the chopper `chopper`, and takes them through
+sign-off.
 
 ## Set-up
 
@@ -38,8 +39,12 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 |---|---|
 | `gilt/spice` | batch ngspice runs and the raw-file reader |
 | `gilt/lut` | gm/ID lookup tables, lookups, their cross-check and charts |
+| `gilt/sizer` | the sizer and its `.op` check |
+| `gilt/amp` | amplifier device list, budgets, summing-node study and the netlist's operating-point check |
+| `gilt/benchpost` | post-processing of the chopped transient and the loop gain |
 | `gilt/layout` | technology, MOS rows, contacts and vias, guard rings, the cells |
 | `gilt/netlist` | SPICE schematics written from the sizing record |
 | `design/cells.sizes.json` | provisional sizes of the first cells |
+| `design/chopamp.sizes.json`, `design/chopamp.spice` | generated sizing record and netlist of the amplifier |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design-review table |

@@ -1,0 +1,147 @@
+# Chopper amplifier
+
+`chopamp` is the fully differential chopper-stabilized amplifier of the sensor tag, after the sensor tag
+paper, Section V-A. `gilt.amp` sizes it from the lookup tables, writes `design/chopamp.sizes.json` and prints
+its budgets at every corner and temperature. `gilt.netlist` writes `design/chopamp.spice` from that record.
+Both files are generated and are held equal to fresh builds by signoff.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd | supply | 1.2 V |
+| vss | ground | ground and substrate |
+| inp, inn | input | sensor inputs, through `CHin` and the 15 pF input capacitors |
+| outp, outn | output | differential output, common mode near `vcm` |
+| fbp, fbn | input | feedback take-off, joined to the outputs outside the block; the CMFB senses these pins |
+| ibias | input | 45 nA reference, sunk into an NMOS diode |
+| clk | input | chopper clock, `clk` low selects the crossed phase, high the straight phase |
+| rst | input | power-up reset, active high |
+| vcm | output | generated common-mode level |
+
+## Circuit
+
+The signal path follows the architecture. `CHin` and Cin (four 50 um by 50 um `cap_cmim` units, 15.03 pF)
+feed the summing nodes `sp` and `sn` at the gates of the input pair. The feedback pins pass `CHfb`, a series
+switch and Cfb (one 9.6 um unit, 140 fF) back to the summing nodes, so the midband gain is 40.6 dB. The
+first stage is a telescopic cascode with `CHd` at the pair drains and `CHp` at the drains of the PMOS
+sources. The second stage is a PMOS common-source stage with an NMOS current-source load, compensated by a
+9.1 pF Miller capacitor a side in series with a PMOS nulling resistor of about 1/gm2.
+
+| device | geometry (finger W x fingers, L) | current | role |
+|---|---|---|---|
+| M1p, M1n | 10 um x 8, 10 um (800 um2) | 405 nA | input pair, weak inversion |
+| MT + MTX | 2 um x 14, 40 um + 2 um x 4, 4 um | 630 + 180 nA | tail, fixed part and CMFB part |
+| MNCp, MNCn | 2 um x 9, 1 um | 405 nA | NMOS cascodes |
+| MPCp, MPCn | 2 um x 9, 1 um | 405 nA | PMOS cascodes |
+| MPFp, MPFn | 2 um x 9, 60 um stack (1080 um2) | 405 nA | PMOS sources |
+| M2p, M2n | 1 um x 1, 40 um stack | 45 nA | second stage |
+| MLp, MLn | 2 um x 1, 40 um stack | 45 nA | second-stage loads |
+
+Every branch is a whole number of 45 nA units mirrored from `ibias`. The NMOS unit is 2 um by 40 um and the
+PMOS unit 2 um by 60 um, long enough that channel-length modulation moves a mirror by 5 % at most.
+
+### Bias
+
+`vcm` is the gate of a replica pair finger (`MRP`) whose source sits on `vrs`. `vrs` is the difference
+between the VGS of a dense diode (`MA`, 1 um by 60 um) and a sparse follower (`MBV`, 5 um by 4 um), so the
+threshold cancels and the tail keeps a nearly constant VDS of 0.19 to 0.26 V over corners instead of the
+0.17 to 0.30 V that one diode gives. The NMOS cascode gate is a dense diode (1 um by 60 um) on `vrs`, and
+the PMOS cascode gate is one dense PMOS diode from `vdd`, so both cascodes set the VDS of the devices below
+them from a VGS difference of like devices.
+
+### Common mode
+
+The CMFB senses `fbp` and `fbn` against `vcm` with two PMOS pairs (1 um by 20 um) and steers 180 nA of
+the tail through a short NMOS mirror (2 um by 4 um). This departs from the architecture, which drives the
+gates of the PMOS sources. We tried that first (attempt 1 of the common-mode loop). A CMFB that drives the
+long PMOS sources sees a mirror pole of about 10 to 50 kHz at their 1000 um2 of gate, and the loop rang at
+11 to 15 kHz in transient, with the outputs swinging 0.25 to 0.52 V. A short mirror on the tail has its
+pole above 300 kHz, and the tail's noise is common mode, so it costs no noise. The sensing pairs run in
+moderate inversion to keep the common-mode crossover low, which leaves 10 to 50 mV of common-mode error at
+most corners. Sensing the feedback pins, not the outputs, lets the loop bench break the common-mode loop
+too (design review R13).
+
+### Summing node
+
+The pair's gate current is supplied by PMOS pseudo-resistors (18 fingers of 1 um by 10 um) in parallel
+with Cfb. Each side's gate bias hangs from its own feedback node through a diode (`MRDp`, `MRDn`, 1 um by
+60 um) that carries the gate leakage of a replica finger (`MLRp`, `MLRn`, 1 um by 10 um). The W/L ratio
+and the area ratio set the pseudo-resistor's saturation current to about 1.35 times the pair's leakage,
+which on paper holds the summing node 32 to 43 mV below the feedback node and puts the static high-pass
+corner below 21 Hz.
+
+We compared this with a thick-oxide pair at ss, 0 °C and ff, 100 °C (`make study`, which simulates one
+`sg13_hv_nmos` pair side at the same current and gate area and scales the other noise terms by the
+change in gm):
+
+| corner | option | gm/ID | gate leakage (pA) | summing node (mV) | high-pass (Hz) | noise at 1 kHz (nV/rtHz) | vcm (V) |
+|---|---|---|---|---|---|---|---|
+| ss, 0 °C | thin-oxide pair, tracking pseudo-resistor | 33.4 | 0.155 | −32 | 2.6 | 61.8 | 0.40 |
+| ss, 0 °C | thick-oxide pair | 25.8 | 0 | 0 | 0 | 80.4 | 0.88 |
+| ff, 100 °C | thin-oxide pair, tracking pseudo-resistor | 24.8 | 0.34 | −43 | 5.5 | 82.4 | 0.34 |
+| ff, 100 °C | thick-oxide pair | 20.5 | 0 | 0 | 0 | 101 | 0.79 |
+
+The thick-oxide pair needs about 0.5 V of VGS, which lifts `vcm` to 0.8 to 0.9 V and leaves no headroom
+for the cascode stack, and its noise reaches 101 nV/rtHz at ff, 100 °C against the 100 nV/rtHz row. We
+chose the thin-oxide pair with tracking pseudo-resistors. The study's thin-oxide figures are the table
+budget. The netlist does worse (see below).
+
+### Reset
+
+`rst` ties the summing nodes to `vcm` through T-switches whose middle node stays on `vcm` while open,
+shorts the outputs together, and cuts the feedback network from the outputs with series switches while
+tying its far side to `vcm`, so Cfb and the pseudo-resistors are left with no voltage across them whatever
+the outputs do while the bias settles. The summing-node switches are released first and the output short
+two inverter delays later (design review R14).
+
+## Budgets on paper
+
+`make sizes` prints the budgets at all 15 corner and temperature points. The table budget assumes ideal
+mirror ratios and the pseudo-resistor ratio above.
+
+| figure | worst on paper | where | row or goal |
+|---|---|---|---|
+| supply current | 1.40 uA | every point | 1.5 uA |
+| noise at 1 kHz | 83.3 nV/rtHz | ss, 100 °C | 100 nV/rtHz |
+| GBW | 174 to 237 kHz | | 150 to 250 kHz aim |
+| closed-loop bandwidth | 1.46 kHz | 100 °C | 1 kHz |
+| ripple, π·GBW·Vos/fchop | 43.6 mVpp | 0 °C | 100 mVpp goal |
+| smallest VDS − VDSsat | 40.4 mV (NMOS cascode) | ss, 100 °C | 50 mV goal |
+| summing node below target | 43 mV | 100 °C | 50 mV |
+| static high-pass corner | 20.7 Hz | ff, 0 °C | 200 Hz |
+
+The headroom goal of 50 mV is missed on paper at six points, by up to 10 mV: the NMOS cascode at ss,
+100 °C (40.4 mV), the PMOS source at ff, 0 °C (47.9 mV) and sf, 0 °C (49.1 mV), and the PMOS cascode at ff,
+100 °C (48.4 mV). The reason is that the second stage sets the first stage's output from one PMOS VSG,
+which moves 0.14 V over corners while the output window moves less.
+
+## The netlist at its operating point
+
+`make ampcheck` settles the netlist from reset for 5 ms at tt, 27 °C, ss, 0 °C and ff, 100 °C, compares
+nodes and device margins with the budget, and then solves `.op` from the settled state.
+
+- tt, 27 °C: every node is within 40 mV of the budget and every amplifying device is saturated. `.op` lands
+  on the settled state, with 1.448 uA from the supply and the bias input.
+- ss, 0 °C: the settled state is the designed one, but `.op` solved from it falls into a second DC state
+  with both outputs at ground.
+- ff, 100 °C: after reset the outputs settle about 0.1 V above `vcm` and then run apart in differential
+  mode within 5 ms, and the pair leaves saturation. This is a listed miss in `tests/cases/ampcheck_misses.csv`.
+
+The amplifier has a second DC state, with both outputs at ground, the pseudo-resistors off and the summing
+nodes floating low, where the tail is starved. Reset avoids it at power-up, but an `.op` that does not
+start close to the designed state can find it. The benches must start every DC analysis from a state
+settled from reset.
+
+Three further findings of this first attempt are open:
+
+- At 100 °C the bias diode of each pseudo-resistor carries less current than its own leakage at zero VSG,
+  so it works in triode and the pseudo-resistor's saturation current ends far above the replica's. At tt,
+  100 °C the pseudo-resistor shows 14 nS while passing 5 pA, which puts the static high-pass corner near
+  15 kHz in `.noise` and drops the closed-loop gain at 1 kHz to 17 dB.
+- `.noise` of the whole netlist at tt, 27 °C gives 78 to 87 nV/rtHz at 1 kHz against 67 from the budget.
+  What the budget leaves out is not found yet.
+- The gate leakage of the PMOS mirror gates, about 2500 um2 on `bp`, reaches a few nA at ff, 100 °C and pulls
+  the PMOS currents 10 % low. The PMOS reference now runs at two units to halve this.
+
+Figures from `make sizes`, `make study` and `make ampcheck` on the committed sizing record.
