@@ -4,7 +4,8 @@ Design review
 The table keeps every failing case found in a review of the amplifier, its severity, the fix and the test or
 run that covers it. Rows R1 to R12 come from the review of the plan before any design work. Rows R13 to R15
 come from a second reading of the plan and the specification, in which nothing was simulated. Rows R16 to
-R19 were found while taking the first sized netlist to its operating point. A row whose
+R19 were found while taking the first sized netlist to its operating point, and rows R20 to R27 by a fresh
+review of the first design's departures from the plan, which simulated every case but R24 on the netlist. A row whose
 part is not built yet names the stage that will cover it, and its rule is kept in the row until then.
 
 .. list-table::
@@ -166,3 +167,58 @@ part is not built yet names the stage that will cover it, and its rule is kept i
      - high
      - The PMOS reference runs at two units. The differential runaway is open.
      - ``make ampcheck`` (listed misses in ``tests/cases/ampcheck_misses.csv``).
+   * - R20
+     - At 100 °C the CMFB runs out of range: the output common mode settles 31 to 38 mV above ``vcm`` at tt, sf
+       and fs and 87 mV above it at ff, the summing nodes follow, and the pair's margin falls to 14 to 20 mV,
+       against 85 mV in the budget. MTX (L = 4 um) does not turn off at ``bcm`` of 43 mV.
+     - high
+     - open: more CMFB gain and range, with a steered current that can reach zero, and the tail headroom
+       budgeted from the simulated summing-node level.
+     - ``make ampcheck`` and the ``op`` bench at 100 °C
+   * - R21
+     - A 0.2 V, 1 ms dip on both inputs latches the amplifier into the second DC state of R16; only ``rst``
+       gets it out. Once the tail leaves saturation the path through Cfb is positive feedback.
+     - high
+     - open: a detector that asserts reset when the output common mode or the tail falls too low, or a clamp
+       on the summing nodes.
+     - open: a common-mode input-step case for the startup bench
+   * - R22
+     - The pseudo-resistor is one-sided: its gate bias follows the feedback node only while current flows
+       towards the summing node. The high-pass corner depends on the signal (a 3 mV step decays in about
+       0.3 ms), the small-signal corner at tt, 27 °C is 100 to 150 Hz instead of 7 Hz, and a chopped output
+       pumps the summing node down by 17 to 104 mV for 50 to 150 mV at the output.
+     - high
+     - open: a symmetric element, with a gate bias that can both sink and source current.
+     - the ``ac`` bench (``fhp_hz`` of 123 Hz at tt, 27 °C); a large-signal and a chopped DC case are open
+   * - R23
+     - The common-mode loop rings at ff, 0 °C (ζ ≈ 0.28, about 30° against the 45° goal). MZ with its gate on
+       ``vss`` runs from 0.56 to 4.1 MΩ over corners, so Rz·gm2 runs from 0.2 to 1.8.
+     - medium
+     - open: bias MZ from a replica of M2 or size it for Rz ≥ 1/gm2 at ff, 100 °C.
+     - the ``loop`` bench, goal ``cm_pm_deg`` (81° at tt, 27 °C)
+   * - R24
+     - At 100 °C the pseudo-resistor's own current noise, √(4kTG) with the 14 nS of R18, gives about
+       255 nV/rtHz at the input. The budget counts only 2qIg. This case was reasoned, not simulated.
+     - high
+     - open: budget the element as √(4kTG) with G from simulation, and keep G below 0.5 nS at 100 °C.
+     - the ``noise`` bench: 235 nV/rtHz at tt, 100 °C
+   * - R25
+     - Every transient with the 10 kHz clock stops with a time step too small at node ``ibias`` at a clock
+       edge, after 0.4 to 9.6 ms. Gear, gmin up to 1e-12, reltol 1e-4, slower edges and a capacitor on
+       ``ibias`` did not help. It completes only with ``CHin`` static.
+     - medium
+     - open: find the cause with ``CHin`` alone (clock overlap, or the capacitor units at the switch).
+     - open: the chop bench and the offset row wait for it
+   * - R26
+     - A 10 mV differential step held for 1 ms starts a limit cycle near 5 kHz with the outputs swinging
+       0.35 to 1.2 V, still running 5 ms after the input returns. The 3 and 5 mV steps recover.
+     - high
+     - open: the fix for R22 should stop the pumping; recovery from a saturating input must be checked at
+       every corner.
+     - open: a recovery case for the startup bench
+   * - R27
+     - ``gilt.amp.check`` looked for roles that the design no longer had, so MPF, MTX and the CMFB devices
+       were never checked for saturation.
+     - low
+     - fixed: the roles follow the design, and a listed role that matches no device fails.
+     - ``tests/test_amp.py`` (a role that matches no device)

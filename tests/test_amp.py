@@ -90,3 +90,16 @@ def test_headroom_against_settled_circuit_at_tt(tmp_path):
 def test_headroom_against_settled_circuit_at_ff_hot(tmp_path):
     for name, (planned, simulated) in headroom("ff", 100, tmp_path).items():
         assert planned == pytest.approx(simulated, abs=HEADROOM_LIMIT), name
+
+
+def test_saturation_roles_all_exist_in_the_design():
+    from gilt.amp.check import SATURATED
+    roles = {device.role for device in design_from_record().devices}
+    assert set(SATURATED) <= roles
+
+
+def test_a_role_that_matches_no_device_fails(monkeypatch):
+    from gilt.amp import check
+    monkeypatch.setattr(check, "SATURATED", check.SATURATED + ("PMOS source, fixed",))
+    with pytest.raises(check.CheckError, match="PMOS source, fixed"):
+        check.margins_of({}, design_from_record())

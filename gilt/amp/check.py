@@ -16,8 +16,8 @@ from gilt.netlist.chopamp import design_from_record
 
 CAPACITOR_CORNER = {"ss": "cap_wcs", "ff": "cap_bcs"}
 POINTS = (("tt", 27), ("ss", 0), ("ff", 100))
-SATURATED = ("tail", "input pair", "NMOS cascode", "PMOS cascode", "PMOS source, fixed", "PMOS source, CMFB part",
-             "second stage", "second-stage load", "CMFB tail")
+SATURATED = ("tail", "tail, CMFB part", "input pair", "NMOS cascode", "PMOS cascode", "PMOS source", "second stage",
+             "second-stage load", "CMFB tail", "CMFB sensing device", "CMFB reference device")
 NODES = {"vcm": "v(vcm)", "vtail": "v(xdut.tail)", "vd1": "v(xdut.dp)", "o1": "v(xdut.o1p)", "q": "v(xdut.qp)",
          "vsum": "v(xdut.sp)", "out": "v(outp)"}
 NODE_TOLERANCE = 0.04      # V, node against the table budget
@@ -168,6 +168,32 @@ def run_point(corner, temp, netlist, design, out):
     return settled, solved
 
 
+def margins_of(values, design):
+    """VDS - VDSsat of every amplifying device from printed or saved operating-point values.
+
+    A stack's VDS is the sum over its segments, and its VDSsat that of the source segment, which sees the
+    whole VGS, as in the budget.
+    """
+    unknown = [role for role in SATURATED if not any(device.role == role for device in design.devices)]
+    if unknown:
+        raise CheckError(f"no device of the design has the role {', '.join(unknown)}")
+    segments = {}
+    for device, instance in instances(design):
+        segments.setdefault(device.name, (device, []))[1].append(instance)
+    margins = {}
+    for name, (device, names) in segments.items():
+        if device.role not in SATURATED:
+            continue
+        model = "n" + device.model
+        try:
+            vds = sum(abs(values[f"@n.{instance}.{model}[vds]"]) for instance in names)
+            vdss = abs(values[f"@n.{names[0]}.{model}[vdss]"])
+        except KeyError:
+            raise CheckError(f"no operating point for {names[0]}") from None
+        margins[name] = vds - vdss
+    return margins
+
+
 def judge(values, budget, design):
     """Rows of node and device checks at one point."""
     rows = []
@@ -176,23 +202,11 @@ def judge(values, budget, design):
         measured = values[probe]
         rows.append({"item": name, "kind": "node", "budget": expected, "simulated": measured,
                      "ok": abs(measured - expected) <= NODE_TOLERANCE})
-    segments = {}
-    for device, instance in instances(design):
-        segments.setdefault(device.name, (device, []))[1].append(instance)
-    for name, (device, names) in segments.items():
-        if device.role not in SATURATED:
-            continue
-        model = "n" + device.model
-        try:
-            # A stack's VDS is the sum over its segments, and its VDSsat that of the source segment,
-            # which sees the whole VGS, as in the budget
-            vds = sum(abs(values[f"@n.{instance}.{model}[vds]"]) for instance in names)
-            vdss = abs(values[f"@n.{names[0]}.{model}[vdss]"])
-        except KeyError:
-            raise CheckError(f"no operating point for {names[0]}") from None
-        margin = budget["margins"].get(name, math.nan)
-        rows.append({"item": name, "kind": device.role, "budget": margin, "simulated": vds - vdss,
-                     "ok": vds - vdss >= 0})
+    margins = margins_of(values, design)
+    for name, margin in margins.items():
+        device = design.device(name)
+        rows.append({"item": name, "kind": device.role, "budget": budget["margins"].get(name, math.nan),
+                     "simulated": margin, "ok": margin >= 0})
     return rows
 
 

@@ -1,0 +1,285 @@
+"""Testbenches of chopamp, run by signoff at every corner or locally: python -m gilt.bench NAME."""
+
+import hashlib
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from gilt import spice
+from gilt.amp.check import NODES, instances, margins_of, nodeset
+from gilt.benchpost import PostError
+from gilt.benchpost.loop import crossover, loop_gain
+from gilt.bench.measure import MeasureError, at_frequency, passband, settle_time, smallest_margin
+from gilt.netlist.chopamp import design_from_record
+
+ROOT = Path(__file__).resolve().parents[2]
+IBIAS = 45e-9
+INPUT_LEVEL = 0.35         # V, DC level of the inputs
+LOAD = "1p"
+ZIN_FREQUENCY = 1e4
+NOISE_FREQUENCY = 1e3
+PHASES = {"a": 0, "b": 1}  # clk held low, then high
+SETTLE = 5e-3
+
+
+class BenchError(RuntimeError):
+    """A bench that could not make its figures."""
+
+
+@dataclass
+class Context:
+    corner: str
+    temp: float
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def from_environment():
+    """The corner, models and netlist that signoff hands a command bench."""
+    try:
+        return Context(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]),
+                       float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_HEADER"]),
+                       Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+    except KeyError as error:
+        raise BenchError(f"signoff did not set {error}") from None
+
+
+def local(corner, temp, folder, netlist=ROOT / "build" / "netlist" / "chopamp.spice"):
+    """The same context for a run outside signoff, with the kit's corner libraries."""
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    capacitors = {"ss": "cap_wcs", "ff": "cap_bcs"}.get(corner, "cap_typ")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join([f"* {corner} temp={temp}", f".lib {models}/cornerMOSlv.lib mos_{corner}",
+                                 f".lib {models}/cornerMOShv.lib mos_{corner}",
+                                 f".lib {models}/cornerCAP.lib {capacitors}", f".temp {temp}",
+                                 ".param vdd=1.2"]) + "\n")
+    return Context(corner, temp, 1.2, header, Path(netlist).resolve(), folder)
+
+
+def preamble(context, title):
+    return [f"* {title}", f".include {context.header}", f".include {context.netlist}"]
+
+
+def supplies(context, *, ramp=False, clock=0, feedback=True, inputs=True):
+    """Supply, bias, clock and loads; the feedback pins are joined to the outputs unless told not to."""
+    vdd = context.vdd
+    if ramp:
+        lines = [f"vdd vdd 0 pwl(0 0 20u {vdd})", f"ib vdd ibias pwl(0 0 20u {IBIAS})",
+                 f"vrst rst 0 pwl(0 0 20u {vdd} 300u {vdd} 310u 0)"]
+    else:
+        lines = [f"vdd vdd 0 {vdd}", f"ib vdd ibias {IBIAS}", "vrst rst 0 0"]
+    lines += [f"vclk clk 0 {clock * vdd}", f"cl1 outp 0 {LOAD}", f"cl2 outn 0 {LOAD}"]
+    if inputs:
+        lines += [f"vinp inp 0 {INPUT_LEVEL}", f"vinn inn 0 {INPUT_LEVEL}"]
+    if feedback:
+        lines += ["xdut vdd 0 inp inn outp outn outp outn ibias clk rst vcm chopamp"]
+    return lines
+
+
+def control(*body):
+    return [".options gmin=1e-15", ".control", "set num_threads=1", "set filetype=binary", *body, ".endc", ".end"]
+
+
+def settled(context, clock):
+    """A .nodeset line from a transient settled after reset, cached for the other benches of the point."""
+    key = hashlib.sha1(f"{context.header.read_text()}{context.netlist.read_text()}{clock}".encode()).hexdigest()[:16]
+    cache = ROOT / "build" / "settle" / f"{key}.nodeset"
+    if cache.is_file():
+        return cache.read_text()
+    deck = preamble(context, f"gilt chopamp settling from reset, clk at {clock}") + \
+        supplies(context, ramp=True, clock=clock) + \
+        [".options method=gear", *control(f"tran 1u {SETTLE:g} uic", "write settle.raw")]
+    folder = spice.run(spice.Job(context.folder / f"settle_{clock}", "\n".join(deck) + "\n", ("settle.raw",),
+                                 "settle.sp"))
+    line = nodeset(folder / "settle.raw")
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    temporary = cache.with_suffix(f".{os.getpid()}")
+    temporary.write_text(line)
+    temporary.replace(cache)
+    return line
+
+
+PRINTED = re.compile(r"^(\S+) = ([-+0-9.eE]+)$")
+
+
+def printed(log):
+    values = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def run(context, name, lines, outputs=()):
+    return spice.run(spice.Job(context.folder / name, "\n".join(lines) + "\n", outputs, f"{name}.sp"))
+
+
+def raw(folder, name):
+    return spice.read_raw(folder / name)
+
+
+# BENCHES
+def op(context):
+    design = design_from_record()
+    lines = preamble(context, "gilt chopamp operating point") + supplies(context) + [settled(context, 0)]
+    probes = [f"print {probe}" for probe in NODES.values()] + ["print v(xdut.sn) i(vdd)"]
+    for device, instance in instances(design):
+        model = "n" + device.model
+        probes += [f"print @n.{instance}.{model}[vds]", f"print @n.{instance}.{model}[vdss]"]
+    folder = run(context, "op", lines + control("op", *probes))
+    values = printed(folder / "op.log")
+    needed = list(NODES.values()) + ["v(xdut.sn)", "i(vdd)"]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise BenchError(f"{folder / 'op.log'} printed no {', '.join(missing)}")
+    margins = margins_of(values, design)
+    device, margin = smallest_margin(margins)
+    return {"idd_ua": -values["i(vdd)"] * 1e6 + IBIAS * 1e6,
+            "margin_mv": margin * 1e3,
+            "vsum_mv": ((values["v(xdut.sp)"] + values["v(xdut.sn)"]) / 2 - values["v(vcm)"]) * 1e3}, \
+        [f"smallest margin on {device}"]
+
+
+def ac(context):
+    figures, notes = {}, []
+    for phase, clock in PHASES.items():
+        lines = preamble(context, f"gilt chopamp closed-loop ac, phase {phase}") + \
+            supplies(context, clock=clock, inputs=False) + \
+            [f"vin inp inn dc 0 ac 1", f"vcmi inn 0 {INPUT_LEVEL}", settled(context, clock)]
+        folder = run(context, f"ac_{phase}", lines + control(
+            "ac dec 40 1 1e6", "let gain = v(outp) - v(outn)", "write ac.raw frequency gain"), ("ac.raw",))
+        plot = raw(folder, "ac.raw")[0]
+        band = passband(plot["frequency"].real, plot["gain"])
+        figures.setdefault("gain_db", []).append(band["gain_db"])
+        figures.setdefault("bw_hz", []).append(band["bw_hz"])
+        if math.isnan(band["fhp_hz"]):
+            notes.append(f"phase {phase}: the gain stays within 3 dB of its peak down to 1 Hz")
+        else:
+            figures.setdefault("fhp_hz", []).append(band["fhp_hz"])
+        # One input driven, the other held at its DC level
+        lines = preamble(context, f"gilt chopamp input impedance, phase {phase}") + \
+            supplies(context, clock=clock, inputs=False) + \
+            [f"vinp inp 0 dc {INPUT_LEVEL} ac 1", f"vinn inn 0 {INPUT_LEVEL}", settled(context, clock)]
+        folder = run(context, f"zin_{phase}", lines + control(
+            f"ac lin 1 {ZIN_FREQUENCY:g} {ZIN_FREQUENCY:g}", "let zin = v(inp) / (-i(vinp))",
+            "write zin.raw frequency zin"), ("zin.raw",))
+        figures.setdefault("zin_mohm", []).append(abs(raw(folder, "zin.raw")[0]["zin"][0]) / 1e6)
+        notes.append(f"phase {phase}: peak at {band['peak_hz']:.4g} Hz")
+    return figures, notes
+
+
+def noise(context):
+    figures = {}
+    for phase, clock in PHASES.items():
+        lines = preamble(context, f"gilt chopamp input noise, phase {phase}") + \
+            supplies(context, clock=clock, inputs=False) + \
+            [f"vin inp inn dc 0 ac 1", f"vcmi inn 0 {INPUT_LEVEL}", settled(context, clock)]
+        folder = run(context, f"noise_{phase}", lines + control(
+            f"noise v(outp,outn) vin dec 10 {NOISE_FREQUENCY / 10:g} {NOISE_FREQUENCY * 10:g}", "setplot noise1",
+            "write noise.raw frequency inoise_spectrum"), ("noise.raw",))
+        plot = raw(folder, "noise.raw")[0]
+        density = abs(at_frequency(plot["frequency"].real, plot["inoise_spectrum"], NOISE_FREQUENCY))
+        figures.setdefault("vn1k_nv", []).append(density * 1e9)
+    return figures, ["per-device contributions are not reported: ngspice gives none for the kit's OSDI models"]
+
+
+def loop(context):
+    """Middlebrook double injection at the feedback pins, differential and common mode."""
+    figures, notes = {}, []
+    for phase, clock in PHASES.items():
+        for mode, sign in (("differential", -1), ("common", 1)):
+            ratios = {}
+            for injection in ("voltage", "current"):
+                voltage = "ac 0.5" if injection == "voltage" else ""
+                current = "ac 0.5" if injection == "current" else ""
+                lines = preamble(context, f"gilt chopamp {mode} loop gain, {injection} injection, phase {phase}")
+                lines += supplies(context, clock=clock, feedback=False)
+                lines += ["xdut vdd 0 inp inn outp outn fbp fbn ibias clk rst vcm chopamp",
+                          f"vxp fbp outp dc 0 {voltage}",
+                          f"vxn fbn outn dc 0 {voltage.replace('0.5', str(0.5 * sign)) if voltage else ''}",
+                          f"ixp 0 fbp dc 0 {current}",
+                          f"ixn 0 fbn dc 0 {current.replace('0.5', str(0.5 * sign)) if current else ''}",
+                          settled(context, clock)]
+                if mode == "differential":
+                    vy, vx = "v(outp) - v(outn)", "v(fbp) - v(fbn)"
+                    iy, ix = "i(vxp) - i(vxn)", "(0.5 - i(vxp)) - (-0.5 - i(vxn))"
+                else:
+                    vy, vx = "v(outp) + v(outn)", "v(fbp) + v(fbn)"
+                    iy, ix = "i(vxp) + i(vxn)", "(0.5 - i(vxp)) + (0.5 - i(vxn))"
+                body = ["ac dec 40 1 1e7"]
+                if injection == "voltage":
+                    body += [f"let ratio = -({vy}) / ({vx})"]
+                else:
+                    # The injected current splits between the feedback pin and the output side
+                    body += [f"let ratio = -({iy}) / ({ix})"]
+                body += ["write loop.raw frequency ratio"]
+                folder = run(context, f"loop_{mode}_{injection}_{phase}", lines + control(*body), ("loop.raw",))
+                plot = raw(folder, "loop.raw")[0]
+                ratios[injection] = plot["ratio"]
+                frequency = plot["frequency"].real
+            try:
+                result = crossover(frequency, loop_gain(ratios["voltage"], ratios["current"]))
+            except PostError as error:
+                raise BenchError(f"{mode} loop, phase {phase}: {error}") from None
+            if mode == "differential":
+                figures.setdefault("pm_deg", []).append(result.phase_margin)
+                figures.setdefault("ugf_hz", []).append(result.frequency)
+            else:
+                figures.setdefault("cm_pm_deg", []).append(result.phase_margin)
+                notes.append(f"phase {phase}: common-mode crossover at {result.frequency:.4g} Hz")
+    return figures, notes
+
+
+def startup(context):
+    """Time from the release of reset until both outputs stay within 1 mV of their final values."""
+    lines = preamble(context, "gilt chopamp start-up from a dead supply") + supplies(context, ramp=True)
+    folder = run(context, "startup", lines + [".options method=gear"] + control(
+        f"tran 1u {SETTLE:g} uic", "write startup.raw time v(outp) v(outn)"), ("startup.raw",))
+    plot = raw(folder, "startup.raw")[0]
+    time = plot["time"].real
+    release = 310e-6
+    tail = time >= time[-1] - 0.5e-3
+    worst = 0.0
+    for name in ("v(outp)", "v(outn)"):
+        value = plot[name].real
+        worst = max(worst, settle_time(time, value, float(np.mean(value[tail])), 1e-3, release))
+    return {"startup_us": worst * 1e6}, []
+
+
+def open_loop(context, clock=0):
+    """Differential phase margin with the loop opened by an inductor and driven through a capacitor.
+
+    This is the plain open-loop .ac that the double injection is compared with. The inductor keeps the DC
+    loop closed, and it ignores the loading of the feedback pins on the outputs, which the injection keeps.
+    """
+    lines = preamble(context, "gilt chopamp open-loop ac") + supplies(context, clock=clock, feedback=False)
+    lines += ["xdut vdd 0 inp inn outp outn fbp fbn ibias clk rst vcm chopamp",
+              "lp outp fbp 1e12", "ln outn fbn 1e12", "vtp tp 0 dc 0 ac 0.5", "vtn tn 0 dc 0 ac -0.5",
+              "ctp tp fbp 1", "ctn tn fbn 1", settled(context, clock)]
+    folder = run(context, "open_loop", lines + control(
+        "ac dec 40 1 1e7", "let ratio = -(v(outp) - v(outn)) / (v(fbp) - v(fbn))",
+        "write loop.raw frequency ratio"), ("loop.raw",))
+    plot = raw(folder, "loop.raw")[0]
+    return crossover(plot["frequency"].real, plot["ratio"])
+
+
+BENCHES = {"op": op, "ac": ac, "noise": noise, "loop": loop, "startup": startup}
+
+
+def report(figures, notes):
+    lines = []
+    for name, values in figures.items():
+        for value in values if isinstance(values, list) else [values]:
+            if not math.isfinite(value):
+                raise BenchError(f"{name} is not a number ({value})")
+            lines.append(f"{name} = {value:.6g}")
+    return lines + [f"* {note}" for note in notes]

@@ -1,0 +1,33 @@
+"""Run one bench: under signoff from its environment, or locally with --corner and --temp."""
+
+import argparse
+import sys
+
+from gilt import bench
+from gilt.bench.measure import MeasureError
+from gilt.benchpost import PostError
+from gilt.spice import SpiceError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("name", choices=sorted(bench.BENCHES))
+    parser.add_argument("--corner", help="run locally at this corner")
+    parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--out", default="build/bench")
+    args = parser.parse_args(argv)
+    try:
+        if args.corner:
+            context = bench.local(args.corner, args.temp, f"{args.out}/{args.name}_{args.corner}_{args.temp:g}")
+        else:
+            context = bench.from_environment()
+        figures, notes = bench.BENCHES[args.name](context)
+        print("\n".join(bench.report(figures, notes)))
+    except (bench.BenchError, MeasureError, PostError, SpiceError) as error:
+        print(f"{args.name}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

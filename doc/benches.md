@@ -1,0 +1,72 @@
+# Testbenches
+
+The benches of `chopamp` are Python drivers in `gilt.bench` that signoff runs as commands at every corner
+and temperature, with the netlist and model header it hands them. Each one settles the amplifier from a
+power-up with a reset pulse (5 ms of transient) and starts its DC solution from that state with
+`.nodeset`, because the amplifier also has a DC state with both outputs at ground (design review R16).
+The settled state is cached in `build/settle` for the other benches of the same point. Every bench prints
+`name = value` lines. A bench that cannot make a figure (an ngspice error, a sweep without a -3 dB point, a
+loop gain without a crossover, an output that never settles) exits with 1, and signoff counts the run as
+giving no value.
+
+| bench | analysis | figures |
+|---|---|---|
+| op | `.op` | `idd_ua` (supply plus the 45 nA bias input), `margin_mv` (least VDS − VDSsat), `vsum_mv` (summing-node common mode against `vcm`) |
+| ac | `.ac` 1 Hz to 1 MHz, `clk` low and high | `gain_db` (peak), `bw_hz`, `fhp_hz`, `zin_mohm` (one input to AC ground at 10 kHz, the other held) |
+| noise | `.noise` at 1 kHz, `clk` low and high | `vn1k_nv` |
+| loop | Middlebrook double injection at `fbp` and `fbn`, both phases | `pm_deg`, `ugf_hz`, `cm_pm_deg` |
+| startup | transient from a dead supply with reset | `startup_us` after the release of reset, to 1 mV |
+
+ngspice reports no per-device noise for the kit's OSDI models, so the noise bench cannot list the largest
+contributors. The chop bench is not built: every transient with the 10 kHz clock running stops on a time
+step at a clock edge (design review R25). Its post-processing (whole-period averaging, ripple and the gain
+of a 500 Hz sine) is in `gilt.benchpost.chop` with its tests.
+
+## Results on the schematic
+
+| point | idd (uA) | margin (mV) | gain (dB) | bw (Hz) | fhp (Hz) | zin (MΩ) | noise (nV/rtHz) | PM (°) | CM PM (°) | startup (us) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 0 °C | 1.447 | 9 | 40.5 | 1835 | 14 | 8.2 | 66 | 89 | 85 | 151 |
+| tt, 27 °C | 1.448 | 58 | 40.0 | 2001 | 123 | 9.0 | 78 | 85 | 81 | 156 |
+| tt, 100 °C | 1.460 | 20 | 42.5 | 3696 | 2584 | 17.6 | 236 | 20 | 68 | 2802 |
+| ss, 0 °C | 0.564 | −208 | 39.6 | 18 | 17 | 12.5 | 5467 | none | none | 226 |
+| ss, 27 °C | 1.462 | 66 | 40.0 | 1477 | 18 | 5.4 | 69 | none | none | 234 |
+| ss, 100 °C | 1.473 | 31 | none | none | none | none | none | none | none | 1272 |
+| ff, 0 °C | 1.419 | 61 | 40.1 | 2547 | 112 | 10.5 | 84 | 80 | 47 | 144 |
+| ff, 27 °C | 1.413 | 35 | 40.5 | 2848 | 788 | 12.5 | 122 | 58 | 44 | 157 |
+| ff, 100 °C | 1.172 | −182 | 2.7 | 79700 | 5463 | 11.1 | 1246 | none | none | none |
+| sf, 0 °C | 1.437 | 56 | 40.0 | 2215 | 63 | 9.7 | 67 | 84 | 64 | 123 |
+| sf, 27 °C | 1.436 | 33 | 40.2 | 2274 | 357 | 10.9 | 87 | 73 | 61 | 128 |
+| sf, 100 °C | 1.446 | 14 | 51.2 | 4350 | 3912 | 30.8 | 316 | 5 | 54 | 2670 |
+| fs, 0 °C | 0.708 | −195 | −11.9 | 106700 | 7600 | 12.2 | 5482 | none | none | 182 |
+| fs, 27 °C | 1.455 | 31 | 40.1 | 1773 | 21 | 7.3 | 76 | 93 | 108 | 188 |
+| fs, 100 °C | 1.472 | 20 | 40.2 | 3177 | 1748 | 11.0 | 186 | 34 | 87 | 2496 |
+
+Figures from `signoff run signoff/chopamp.toml` on the schematic, the worst of the two clock phases, and
+"none" where the run gave no value. Only the supply current holds at every point (1.473 uA at worst).
+Three patterns stand out:
+
+- At ss, 0 °C, fs, 0 °C and ff, 100 °C the DC solution lands in the second state with the outputs at ground
+  (design review R16, R20), so the other figures there describe that state.
+- At 100 °C the pseudo-resistors conduct far more than the pair's leakage needs, so the static high-pass
+  corner reaches 1.7 to 3.9 kHz, the noise at 1 kHz reaches 186 to 316 nV/rtHz and the phase margin falls to
+  5 to 34° (design review R18, R22, R24).
+- At 27 °C and 0 °C in the designed state the rows are met: gain 40.0 to 40.5 dB, bandwidth 1.5 to 2.8 kHz,
+  noise 66 to 122 nV/rtHz (ff, 27 °C is over), phase margin 58 to 93°.
+
+## Cross-checks
+
+These figures are taken as the benches print them, so each kind is compared with a second calculation at
+tt, 27 °C in `tests/test_bench.py`:
+
+| figure | bench | second calculation | where |
+|---|---|---|---|
+| phase margin | 84.9° at 1.79 kHz | 84.3° at 1.82 kHz from a plain open-loop `.ac` (loop opened by an inductor) | test |
+| gain | 40.0 dB | 40.6 dB from Cin/Cfb | test, within 1 dB |
+| bandwidth | 2.0 kHz | 1.8 kHz from β·gm1/(2π·Cc) in the budget | test, within 25 % |
+| input impedance | 9.0 MΩ | between 1.06 MΩ (virtual ground) and 11.0 MΩ (summing node loaded only by the pair and Cfb) | test |
+| supply current | 1.448 uA | 1.40 uA from the branch sum | test, within 10 % |
+| noise | 78 nV/rtHz | 67 nV/rtHz from the budget | listed miss in `tests/test_amp.py` |
+
+The paper's 1.06 MΩ is the virtual-ground figure. Our per-input figure is larger because the loop gain at
+10 kHz is below one, so the summing node does not stay still.
