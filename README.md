@@ -48,3 +48,22 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `design/chopamp.sizes.json`, `design/chopamp.spice` | generated sizing record and netlist of the amplifier |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design-review table |
+
+## Continuous integration
+
+`.ci/run` installs the Python packages into `.venv`, builds the lookup tables, runs the cross-checks,
+sizes the amplifier, writes layouts and netlists, runs the tests and then `signoff run` on what it has
+just built. It prints the minutes of every step and the pending list.
+
+| step | minutes, 8 cores (measured) | minutes, 2 cores (estimated) |
+|---|---|---|
+| install | 0.6 | 0.6 |
+| lookup tables | 2.3 | 6 |
+| lutcheck, opcheck, sizes | 0.3 | 0.6 |
+| ampcheck | 1.2 | 1.5 |
+| pytest | 1.5 | 3 |
+| signoff, with the benches at 15 points | 5.0 | 18 |
+| total | 10.9 | 30 |
+
+The 8-core column is a run of `.ci/run` on a clean clone on this machine. The 2-core column scales each
+step by the CPU time it used.

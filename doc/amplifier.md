@@ -144,4 +144,21 @@ Three further findings of this first attempt are open:
 - The gate leakage of the PMOS mirror gates, about 2500 um2 on `bp`, reaches a few nA at ff, 100 °C and pulls
   the PMOS currents 10 % low. The PMOS reference now runs at two units to halve this.
 
-Figures from `make sizes`, `make study` and `make ampcheck` on the committed sizing record.
+Figures from `make sizes`, `make study` and `make ampcheck` on the committed sizing record. The
+benches' figures at all 15 points are in the testbench notes.
+
+## Attempts at the summing-node element
+
+The pseudo-resistor is the weak point of this design. Three versions were simulated with the `op` and
+`ac` benches. Only the first is committed.
+
+| attempt | element and bias | what the benches showed |
+|---|---|---|
+| 1 (committed) | thin-oxide PMOS pseudo-resistor, 18 x 1 um by 10 um, gate on a thin-oxide diode (1 um by 60 um) hung from its own feedback node, replica finger with source and drain on `vrs` | 40.0 dB, 2.0 kHz, 123 Hz and 78 nV/rtHz at tt, 27 °C; at 100 °C the diode works in triode, the high-pass corner reaches 1.7 to 3.9 kHz and the noise 186 to 316 nV/rtHz |
+| 2 | thick-oxide pseudo-resistor (40 fingers) and diode, replica with source and drain on `vss` | the diode stays saturated, but the replica's gate now sits about 0.3 V under the summing node and its leakage no longer tracks the pair's: 426 Hz at tt, 27 °C, 4.1 kHz at tt, 100 °C, and the summing nodes 33 mV above `vcm` |
+| 3 | thick-oxide pseudo-resistor and diode sharing a source on a thick-oxide follower of the feedback node | at tt, 100 °C the replica leaks three times the pair's share and the pseudo-resistor shows 1.8 nS (about 2 kHz); at tt, 27 °C the replica's gate falls under `vrs`, it stops leaking, and `.op` lands in the second DC state |
+
+We conclude that a replica-tracked gate bias needs the replica's gate within a few tens of mV of the
+summing node while the bias diode stays saturated, and none of the three gives both. The next attempt
+should try a servo that holds the pseudo-resistor's drop at a fixed fraction of UT, or a symmetric element
+with a bias that can source and sink current (design review R22).
