@@ -5,7 +5,8 @@ The table keeps every failing case found in a review of the amplifier, its sever
 run that covers it. Rows R1 to R12 come from the review of the plan before any design work. Rows R13 to R15
 come from a second reading of the plan and the specification, in which nothing was simulated. Rows R16 to
 R19 were found while taking the first sized netlist to its operating point, and rows R20 to R27 by a fresh
-review of the first design's departures from the plan, which simulated every case but R24 on the netlist. A row whose
+review of the first design's departures from the plan, which simulated every case but R24 on the netlist. Row R28
+was found while building the chop bench. A row whose
 part is not built yet names the stage that will cover it, and its rule is kept in the row until then.
 
 .. list-table::
@@ -205,10 +206,15 @@ part is not built yet names the stage that will cover it, and its rule is kept i
    * - R25
      - Every transient with the 10 kHz clock stops with a time step too small at node ``ibias`` at a clock
        edge, after 0.4 to 9.6 ms. Gear, gmin up to 1e-12, reltol 1e-4, slower edges and a capacitor on
-       ``ibias`` did not help. It completes only with ``CHin`` static.
+       ``ibias`` did not help. It completes only with ``CHin`` static. With the chop bench built, 8 of 9
+       mismatch runs at tt (3 samples at 0, 27 and 100 °C) stopped the same way, at a clock edge between
+       32 ns and 2.6 ms, and so did the nominal run at tt, 27 °C started from reset. We also tried
+       edges of 10 ns to 1 us, maximum steps of 1, 0.5 and 0.25 us, trap, ``maxord=2``, ``itl4=1000``,
+       abstol 1e-10 to 1e-14, vntol 1e-5, chgtol 1e-16, ``rshunt=1e15`` and 10 pF on ``ibias``. None
+       completed all three failing decks.
      - medium
      - open: find the cause with ``CHin`` alone (clock overlap, or the capacitor units at the switch).
-     - open: the chop bench and the offset row wait for it
+     - open: the chop bench runs in CI, and the offset row and the ripple goal stay pending on it
    * - R26
      - A 10 mV differential step held for 1 ms starts a limit cycle near 5 kHz with the outputs swinging
        0.35 to 1.2 V, still running 5 ms after the input returns. The 3 and 5 mV steps recover.
@@ -222,3 +228,13 @@ part is not built yet names the stage that will cover it, and its rule is kept i
      - low
      - fixed: the roles follow the design, and a listed role that matches no device fails.
      - ``tests/test_amp.py`` (a role that matches no device)
+   * - R28
+     - The first chop bench started the chopped transient with ``uic`` from the settled node voltages.
+       ngspice then started the first stage above the supply, the summing nodes ran 290 mV apart, the
+       first stage clipped and the bench printed a ripple of 1107 mVpp at tt, 27 °C with an offset near
+       zero. Held with ``.ic`` while the point was solved, it gave 0.58 mVpp, but the held outputs left
+       the Miller nodes near ground and the mismatch runs stopped.
+     - high
+     - fixed: the bench starts from the amplifier's own reset, released 25 us into a clock that runs from
+       the first instant, and writes the summing nodes beside the outputs for inspection.
+     - the ``chop`` bench at tt: 0.006 mVpp at 0 °C and 1.11 mVpp at 100 °C (nominal, ``python -m gilt.bench chop``)

@@ -12,6 +12,7 @@ import numpy as np
 from gilt import spice
 from gilt.amp.check import NODES, instances, margins_of, nodeset
 from gilt.benchpost import PostError
+from gilt.benchpost.chop import peak_to_peak, sine_amplitude, whole_periods, window_average
 from gilt.benchpost.loop import crossover, loop_gain
 from gilt.bench.measure import MeasureError, at_frequency, passband, settle_time, smallest_margin
 from gilt.netlist.chopamp import design_from_record
@@ -24,6 +25,14 @@ ZIN_FREQUENCY = 1e4
 NOISE_FREQUENCY = 1e3
 PHASES = {"a": 0, "b": 1}  # clk held low, then high
 SETTLE = 5e-3
+CHOP = 10e3
+CHOP_EDGE = 100e-9        # s; 10 ns and 50 ns edges stop mismatch samples on a time step at node ibias
+RELEASE = 25e-6            # s of reset with the clock running, ending mid-way through the first half period
+CHOP_SETTLE = 10           # periods before the averaging window
+CHOP_AVERAGE = 10          # periods averaged, and again for the settling figure
+SINE = 500.0
+SINE_AMPLITUDE = 1e-3
+SINE_STEP = 0.5e-6         # s; at 1 us the sine run stops on a time step at node ibias (tt, 27 C, 0.65 to 2.5 ms)
 
 
 class BenchError(RuntimeError):
@@ -89,8 +98,15 @@ def control(*body):
 
 
 def settled(context, clock):
-    """A .nodeset line from a transient settled after reset, cached for the other benches of the point."""
-    key = hashlib.sha1(f"{context.header.read_text()}{context.netlist.read_text()}{clock}".encode()).hexdigest()[:16]
+    """A .nodeset line from a transient settled after reset, cached for the other benches of the point.
+
+    Mismatch samples of one point share the state of the first one to settle: it only starts their own
+    solution, which then moves to their own offsets.
+    """
+    header = "\n".join(line for line in context.header.read_text().splitlines()
+                       if not line.startswith(("*", ".option seed")))
+    header = header.replace("_mismatch", "")
+    key = hashlib.sha1(f"{header}{context.netlist.read_text()}{clock}".encode()).hexdigest()[:16]
     cache = ROOT / "build" / "settle" / f"{key}.nodeset"
     if cache.is_file():
         return cache.read_text()
@@ -272,7 +288,63 @@ def open_loop(context, clock=0):
     return crossover(plot["frequency"].real, plot["ratio"])
 
 
-BENCHES = {"op": op, "ac": ac, "noise": noise, "loop": loop, "startup": startup}
+def chopped(context, source, name, length, step=1e-6):
+    """A chopped transient that starts from the amplifier's own reset.
+
+    The reset holds the summing nodes on `vcm` and shorts the outputs for RELEASE while the clock
+    already runs, so Cfb stores no differential charge and the summing nodes leave the reset equal.
+    The settled state only seeds the operating point. Forcing the nodes with .ic instead (uic, or
+    the summing nodes and outputs held while the point is solved) left the first stage above the
+    supply or the Miller nodes near ground, and the runs stopped on a time step.
+    """
+    half = 0.5 / CHOP
+    lines = preamble(context, f"gilt chopamp chopped transient, {name}") + \
+        supplies(context, inputs=False) + source + [settled(context, 0)]
+    lines = [line for line in lines if not line.startswith(("vclk", "vrst"))]
+    lines += [f"vclk clk 0 pulse(0 {context.vdd} 0 {CHOP_EDGE:g} {CHOP_EDGE:g} {half - CHOP_EDGE:g} {2 * half:g})",
+              f"vrst rst 0 pwl(0 {context.vdd} {RELEASE:g} {context.vdd} {RELEASE + CHOP_EDGE:g} 0)"]
+    folder = run(context, name, lines + [".options method=gear"] + control(
+        f"tran {step:g} {length:g} 0 {step:g}", "write chop.raw time v(outp) v(outn) v(xdut.sp) v(xdut.sn)"),
+        ("chop.raw",))
+    plot = raw(folder, "chop.raw")[0]
+    return plot["time"].real, plot["v(outp)"].real - plot["v(outn)"].real
+
+
+def static_gain(context):
+    """Peak closed-loop gain with the chopper static in phase A, as the gain row takes it."""
+    lines = preamble(context, "gilt chopamp static gain") + supplies(context, inputs=False) + \
+        [f"vin inp inn dc 0 ac 1", f"vcmi inn 0 {INPUT_LEVEL}", settled(context, 0)]
+    folder = run(context, "static_gain", lines + control(
+        "ac dec 20 1 100k", "let gain = v(outp) - v(outn)", "write gain.raw frequency gain"), ("gain.raw",))
+    return float(np.max(np.abs(raw(folder, "gain.raw")[0]["gain"])))
+
+
+def chop(context):
+    """Residual offset, its settling and the ripple of the chopped amplifier with the inputs shorted."""
+    gain = static_gain(context)
+    periods = CHOP_SETTLE + 2 * CHOP_AVERAGE
+    time, output = chopped(context, [f"vinp inp 0 {INPUT_LEVEL}", f"vinn inn 0 {INPUT_LEVEL}"], "chop",
+                           periods / CHOP)
+    average = whole_periods(CHOP_SETTLE / CHOP, CHOP_AVERAGE, CHOP)
+    later = whole_periods((CHOP_SETTLE + CHOP_AVERAGE) / CHOP, CHOP_AVERAGE, CHOP)
+    return {"offset_uv": window_average(time, output, *average) / gain * 1e6,
+            "settle_uv": window_average(time, output, *later) / gain * 1e6,
+            "ripple_mvpp": peak_to_peak(time, output, *average) * 1e3}, [f"static gain {20 * math.log10(gain):.3f} dB"]
+
+
+def chop_gain(context):
+    """Gain of a 500 Hz sine through the chopped amplifier, against the static gain."""
+    length = CHOP_SETTLE / CHOP + 2 / SINE
+    source = [f"vinp inp 0 dc {INPUT_LEVEL} sin({INPUT_LEVEL} {SINE_AMPLITUDE / 2:g} {SINE:g})",
+              f"vinn inn 0 dc {INPUT_LEVEL} sin({INPUT_LEVEL} {-SINE_AMPLITUDE / 2:g} {SINE:g})"]
+    time, output = chopped(context, source, "chop_sine", length, SINE_STEP)
+    start = CHOP_SETTLE / CHOP
+    amplitude = sine_amplitude(time, output, SINE, start, start + 1 / SINE)
+    return {"gain_chop_db": 20 * math.log10(amplitude / SINE_AMPLITUDE),
+            "gain_db": 20 * math.log10(static_gain(context))}, []
+
+
+BENCHES = {"chop": chop, "chop_gain": chop_gain, "op": op, "ac": ac, "noise": noise, "loop": loop, "startup": startup}
 
 
 def report(figures, notes):

@@ -16,11 +16,32 @@ giving no value.
 | noise | `.noise` at 1 kHz, `clk` low and high | `vn1k_nv` |
 | loop | Middlebrook double injection at `fbp` and `fbn`, both phases | `pm_deg`, `ugf_hz`, `cm_pm_deg` |
 | startup | transient from a dead supply with reset | `startup_us` after the release of reset, to 1 mV |
+| chop | `.ac` for the peak static gain, then a 3 ms transient at 10 kHz from reset, inputs shorted | `offset_uv`, `settle_uv`, `ripple_mvpp` |
 
 ngspice reports no per-device noise for the kit's OSDI models, so the noise bench cannot list the largest
-contributors. The chop bench is not built: every transient with the 10 kHz clock running stops on a time
-step at a clock edge (design review R25). Its post-processing (whole-period averaging, ripple and the gain
-of a 500 Hz sine) is in `gilt.benchpost.chop` with its tests.
+contributors.
+
+The chop bench holds `rst` high for the first 25 us while the clock already runs, so the reset switches
+hold the summing nodes on `vcm` and short the outputs, and Cfb leaves the reset with no differential charge.
+The clock's edges take 100 ns. The bench averages the differential output over chopper periods 10 to 19
+and divides by the peak static gain (`offset_uv`), does the same over periods 20 to 29 (`settle_uv`), and
+takes the peak-to-peak output over periods 10 to 19 (`ripple_mvpp`). `chop_gain`, run only by hand
+(`python -m gilt.bench chop_gain --corner tt`), passes a 1 mV, 500 Hz sine and prints its gain beside the
+static one. The post-processing (whole-period averaging, ripple and the sine's amplitude) is in
+`gilt.benchpost.chop` with its tests.
+
+The chop bench runs in CI but rarely completes: most chopped transients stop on a time step at a clock
+edge (design review R25). In `signoff sim signoff/chopamp.toml chop --corner tt --samples 3 --schematic`,
+8 of 9 runs stopped so, and `chop_gain` stops too. Runs with `python -m gilt.bench chop --corner tt` gave:
+
+| point | offset_uv | ripple_mvpp | static gain, dB |
+|---|---|---|---|
+| tt, 0 °C | 0.00002 | 0.006 | 40.49 |
+| tt, 27 °C | stopped on a time step | | |
+| tt, 100 °C | 0.013 | 1.11 | 42.50 |
+
+These runs carry no mismatch, so their offset is the systematic part only. The offset row and the ripple
+goal stay pending until the mismatch runs complete.
 
 ## Results on the schematic
 
