@@ -3,14 +3,13 @@
 import hashlib
 import math
 import os
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from gilt import spice
-from gilt.amp.check import NODES, instances, margins_of, nodeset
+from gilt.amp.check import NODES, instances, margins_of, nodeset, parse
 from gilt.benchpost import PostError
 from gilt.benchpost.chop import peak_to_peak, sine_amplitude, whole_periods, window_average
 from gilt.benchpost.loop import crossover, loop_gain
@@ -123,18 +122,6 @@ def settled(context, clock):
     return line
 
 
-PRINTED = re.compile(r"^(\S+) = ([-+0-9.eE]+)$")
-
-
-def printed(log):
-    values = {}
-    for line in Path(log).read_text(errors="replace").splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
 def run(context, name, lines, outputs=()):
     return spice.run(spice.Job(context.folder / name, "\n".join(lines) + "\n", outputs, f"{name}.sp"))
 
@@ -152,7 +139,7 @@ def op(context):
         model = "n" + device.model
         probes += [f"print @n.{instance}.{model}[vds]", f"print @n.{instance}.{model}[vdss]"]
     folder = run(context, "op", lines + control("op", *probes))
-    values = printed(folder / "op.log")
+    values = parse(folder / "op.log")
     needed = list(NODES.values()) + ["v(xdut.sn)", "i(vdd)"]
     missing = [name for name in needed if name not in values]
     if missing:

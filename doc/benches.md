@@ -25,7 +25,7 @@ The chop bench holds `rst` high for the first 25 us while the clock already runs
 hold the summing nodes on `vcm` and short the outputs, and Cfb leaves the reset with no differential charge.
 The clock's edges take 100 ns. The bench averages the differential output over chopper periods 10 to 19
 and divides by the peak static gain (`offset_uv`), does the same over periods 20 to 29 (`settle_uv`), and
-takes the peak-to-peak output over periods 10 to 19 (`ripple_mvpp`). `chop_gain`, run only by hand
+takes the peak-to-peak output over periods 10 to 19 (`ripple_mvpp`). `chop_gain`, which CI does not run
 (`python -m gilt.bench chop_gain --corner tt`), passes a 1 mV, 500 Hz sine and prints its gain beside the
 static one. The post-processing (whole-period averaging, ripple and the sine's amplitude) is in
 `gilt.benchpost.chop` with its tests.
