@@ -109,3 +109,25 @@ def test_figures_against_hand_calculations(tmp_path):
     high = (1 / cin + 1 / (cpair + cfb)) / (2 * math.pi * bench.ZIN_FREQUENCY) / 1e6
     assert low < figures["zin_mohm"][0] < high
     assert operating["idd_ua"] == pytest.approx(planned["idd_ua"], rel=0.10)
+
+
+# THE CHOPPED TRANSIENT STARTS FROM THE AMPLIFIER'S RESET (design review R28)
+def test_chopped_transient_starts_from_reset(tmp_path, monkeypatch):
+    decks = []
+
+    def stop(context, name, lines, outputs=()):
+        decks.append(lines)
+        raise bench.BenchError("deck captured")
+
+    monkeypatch.setattr(bench, "settled", lambda context, clock: ".nodeset v(outp)=0.37 v(outn)=0.37")
+    monkeypatch.setattr(bench, "run", stop)
+    context = bench.Context("tt", 27, 1.2, tmp_path / "header.spice", tmp_path / "chopamp.spice", tmp_path)
+    with pytest.raises(bench.BenchError, match="deck captured"):
+        bench.chopped(context, ["vinp inp 0 0.35", "vinn inn 0 0.35"], "chop", 3e-3)
+    deck = "\n".join(decks[0])
+    # A uic start or held nodes gave a false 1.1 Vpp ripple or stopped runs: the reset holds them instead
+    assert "uic" not in deck and ".ic " not in deck
+    assert f"vrst rst 0 pwl(0 1.2 {bench.RELEASE:g} 1.2" in deck
+    # The clock toggles from the first instant, and each source is written once
+    assert f"vclk clk 0 pulse(0 1.2 0 {bench.CHOP_EDGE:g}" in deck
+    assert deck.count("vclk ") == 1 and deck.count("vrst ") == 1
