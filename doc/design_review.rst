@@ -211,10 +211,14 @@ part is not built yet names the stage that will cover it, and its rule is kept i
        32 ns and 2.6 ms, and so did the nominal run at tt, 27 °C started from reset. We also tried
        edges of 10 ns to 1 us, maximum steps of 1, 0.5 and 0.25 us, trap, ``maxord=2``, ``itl4=1000``,
        abstol 1e-10 to 1e-14, vntol 1e-5, chgtol 1e-16, ``rshunt=1e15`` and 10 pF on ``ibias``. None
-       completed all three failing decks.
+       completed all three failing decks. A shunt capacitance of 1 fF on every node (``cshunt``) let about
+       half of the failing decks complete, and any one chopper held static let a failing deck complete.
      - medium
-     - open: find the cause with ``CHin`` alone (clock overlap, or the capacitor units at the switch).
-     - open: the chop bench runs in CI, and the offset row and the ripple goal stay pending on it
+     - worked round, cause open: the chop bench runs a deck that stops on a time step again with the next
+       of three settings (1 fF with a 1 us step, 1 fF with 0.5 us, 10 fF with 1 us), each far below the
+       node capacitances of the layout, and names the settings that completed. The cause is not found.
+     - the ``chop`` bench (9 of 9 mismatch runs at tt completed), and ``tests/test_bench.py`` for the
+       order of the settings
    * - R26
      - A 10 mV differential step held for 1 ms starts a limit cycle near 5 kHz with the outputs swinging
        0.35 to 1.2 V, still running 5 ms after the input returns. The 3 and 5 mV steps recover.

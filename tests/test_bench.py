@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from gilt import bench
+from gilt import bench, spice
 from gilt.bench.measure import MeasureError, at_frequency, passband, settle_time, smallest_margin
 from gilt.benchpost.loop import crossover, loop_gain
 
@@ -131,3 +131,40 @@ def test_chopped_transient_starts_from_reset(tmp_path, monkeypatch):
     # The clock toggles from the first instant, and each source is written once
     assert f"vclk clk 0 pulse(0 1.2 0 {bench.CHOP_EDGE:g}" in deck
     assert deck.count("vclk ") == 1 and deck.count("vrst ") == 1
+
+
+def ladder_runs(tmp_path, monkeypatch, logs):
+    """Run chopped() with each attempt failing with the next log text; returns the attempts made."""
+    attempts = []
+
+    def fail(context, name, lines, outputs=()):
+        attempts.append(name)
+        log = tmp_path / f"{name}.log"
+        log.write_text(logs[len(attempts) - 1])
+        raise spice.SpiceError("ngspice exited with 1", None, log)
+
+    monkeypatch.setattr(bench, "settled", lambda context, clock: ".nodeset v(outp)=0.37 v(outn)=0.37")
+    monkeypatch.setattr(bench, "run", fail)
+    context = bench.Context("tt", 27, 1.2, tmp_path / "header.spice", tmp_path / "chopamp.spice", tmp_path)
+    with pytest.raises(spice.SpiceError):
+        bench.chopped(context, [], "chop", 3e-3)
+    return attempts
+
+
+def test_chopped_transient_tries_every_setting_on_time_steps_then_fails(tmp_path, monkeypatch):
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 0.0021"
+    assert ladder_runs(tmp_path, monkeypatch, [stopped] * len(bench.LADDER)) == \
+        [f"chop_{index}" for index in range(1, len(bench.LADDER) + 1)]
+
+
+def test_chopped_transient_fails_at_once_on_another_error(tmp_path, monkeypatch):
+    assert ladder_runs(tmp_path, monkeypatch, ["Error: unknown subckt"] * len(bench.LADDER)) == ["chop_1"]
+
+
+# THE CHOPPED GAIN AGAINST THE STATIC AC GAIN AT TT, 27 C (needs make lut and make netlist)
+def test_chopped_gain_against_static_gain(tmp_path):
+    figures, notes = bench.chop_gain(bench.local("tt", 27, tmp_path))
+    # A 500 Hz sine sits well inside the closed-loop band, so chopping changes the gain by a fraction of
+    # a dB (39.66 against 40.02 dB when written); a lost factor of 2 would show as 6 dB
+    assert figures["gain_chop_db"] == pytest.approx(figures["gain_db"], abs=1.0)
+    assert figures["gain_db"] == pytest.approx(40.0, abs=1.0)

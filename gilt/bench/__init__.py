@@ -26,6 +26,10 @@ PHASES = {"a": 0, "b": 1}  # clk held low, then high
 SETTLE = 5e-3
 CHOP = 10e3
 CHOP_EDGE = 100e-9        # s; 10 ns and 50 ns edges stop mismatch samples on a time step at node ibias
+# Settings tried in order when a chopped run stops on a time step (design review R25): a shunt
+# capacitance from every node to ground, and a divisor of the maximum time step. 1 fF and 10 fF are
+# below the parasitic capacitance of any node of the layout.
+LADDER = ((1e-15, 1), (1e-15, 2), (1e-14, 1))
 RELEASE = 25e-6            # s of reset with the clock running, ending mid-way through the first half period
 CHOP_SETTLE = 10           # periods before the averaging window
 CHOP_AVERAGE = 10          # periods averaged, and again for the settling figure
@@ -58,16 +62,21 @@ def from_environment():
         raise BenchError(f"signoff did not set {error}") from None
 
 
-def local(corner, temp, folder, netlist=ROOT / "build" / "netlist" / "chopamp.spice"):
-    """The same context for a run outside signoff, with the kit's corner libraries."""
+def local(corner, temp, folder, netlist=ROOT / "build" / "netlist" / "chopamp.spice", seed=None):
+    """The same context for a run outside signoff, with the kit's corner libraries.
+
+    With a seed, the MOS libraries carry mismatch and ngspice draws it from that seed.
+    """
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     capacitors = {"ss": "cap_wcs", "ff": "cap_bcs"}.get(corner, "cap_typ")
+    mos = f"mos_{corner}" if seed is None else f"mos_{corner}_mismatch"
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text("\n".join([f"* {corner} temp={temp}", f".lib {models}/cornerMOSlv.lib mos_{corner}",
-                                 f".lib {models}/cornerMOShv.lib mos_{corner}",
+    header.write_text("\n".join([f"* {corner} temp={temp}", f".lib {models}/cornerMOSlv.lib {mos}",
+                                 f".lib {models}/cornerMOShv.lib {mos}",
                                  f".lib {models}/cornerCAP.lib {capacitors}", f".temp {temp}",
+                                 *([] if seed is None else [f".option seed={seed}"]),
                                  ".param vdd=1.2"]) + "\n")
     return Context(corner, temp, 1.2, header, Path(netlist).resolve(), folder)
 
@@ -275,7 +284,7 @@ def open_loop(context, clock=0):
     return crossover(plot["frequency"].real, plot["ratio"])
 
 
-def chopped(context, source, name, length, step=1e-6):
+def chopped(context, source, name, length, step=1e-6, reset=True):
     """A chopped transient that starts from the amplifier's own reset.
 
     The reset holds the summing nodes on `vcm` and shorts the outputs for RELEASE while the clock
@@ -283,18 +292,35 @@ def chopped(context, source, name, length, step=1e-6):
     The settled state only seeds the operating point. Forcing the nodes with .ic instead (uic, or
     the summing nodes and outputs held while the point is solved) left the first stage above the
     supply or the Miller nodes near ground, and the runs stopped on a time step.
+
+    A run that stops on a time step at a clock edge (design review R25) is run again with the next
+    settings of LADDER, in order; any other failure, or the last settings failing, fails the bench.
+    Without reset, the run starts from the settled phase-A state with its summing nodes as they are,
+    for the comparison of the two starts.
+    Returns the time, the differential output and the settings that completed.
     """
     half = 0.5 / CHOP
     lines = preamble(context, f"gilt chopamp chopped transient, {name}") + \
         supplies(context, inputs=False) + source + [settled(context, 0)]
-    lines = [line for line in lines if not line.startswith(("vclk", "vrst"))]
-    lines += [f"vclk clk 0 pulse(0 {context.vdd} 0 {CHOP_EDGE:g} {CHOP_EDGE:g} {half - CHOP_EDGE:g} {2 * half:g})",
-              f"vrst rst 0 pwl(0 {context.vdd} {RELEASE:g} {context.vdd} {RELEASE + CHOP_EDGE:g} 0)"]
-    folder = run(context, name, lines + [".options method=gear"] + control(
-        f"tran {step:g} {length:g} 0 {step:g}", "write chop.raw time v(outp) v(outn) v(xdut.sp) v(xdut.sn)"),
-        ("chop.raw",))
-    plot = raw(folder, "chop.raw")[0]
-    return plot["time"].real, plot["v(outp)"].real - plot["v(outn)"].real
+    replaced = ("vclk", "vrst") if reset else ("vclk",)
+    lines = [line for line in lines if not line.startswith(replaced)]
+    lines += [f"vclk clk 0 pulse(0 {context.vdd} 0 {CHOP_EDGE:g} {CHOP_EDGE:g} {half - CHOP_EDGE:g} {2 * half:g})"]
+    if reset:
+        lines += [f"vrst rst 0 pwl(0 {context.vdd} {RELEASE:g} {context.vdd} {RELEASE + CHOP_EDGE:g} 0)"]
+    for attempt, (cshunt, divide) in enumerate(LADDER, start=1):
+        settings = f"cshunt={cshunt:g}, maximum step {step / divide:g} s"
+        try:
+            folder = run(context, f"{name}_{attempt}", lines + [f".options method=gear cshunt={cshunt:g}"] + control(
+                f"tran {step / divide:g} {length:g} 0 {step / divide:g}",
+                "write chop.raw time v(outp) v(outn) v(xdut.sp) v(xdut.sn)"), ("chop.raw",))
+        except spice.SpiceError as error:
+            stopped = error.log is not None and Path(error.log).is_file() and \
+                "Timestep too small" in Path(error.log).read_text(errors="replace")
+            if stopped and attempt < len(LADDER):
+                continue
+            raise
+        plot = raw(folder, "chop.raw")[0]
+        return plot["time"].real, plot["v(outp)"].real - plot["v(outn)"].real, settings
 
 
 def static_gain(context):
@@ -306,17 +332,18 @@ def static_gain(context):
     return float(np.max(np.abs(raw(folder, "gain.raw")[0]["gain"])))
 
 
-def chop(context):
+def chop(context, reset=True):
     """Residual offset, its settling and the ripple of the chopped amplifier with the inputs shorted."""
     gain = static_gain(context)
     periods = CHOP_SETTLE + 2 * CHOP_AVERAGE
-    time, output = chopped(context, [f"vinp inp 0 {INPUT_LEVEL}", f"vinn inn 0 {INPUT_LEVEL}"], "chop",
-                           periods / CHOP)
+    time, output, settings = chopped(context, [f"vinp inp 0 {INPUT_LEVEL}", f"vinn inn 0 {INPUT_LEVEL}"],
+                                     "chop", periods / CHOP, reset=reset)
     average = whole_periods(CHOP_SETTLE / CHOP, CHOP_AVERAGE, CHOP)
     later = whole_periods((CHOP_SETTLE + CHOP_AVERAGE) / CHOP, CHOP_AVERAGE, CHOP)
     return {"offset_uv": window_average(time, output, *average) / gain * 1e6,
             "settle_uv": window_average(time, output, *later) / gain * 1e6,
-            "ripple_mvpp": peak_to_peak(time, output, *average) * 1e3}, [f"static gain {20 * math.log10(gain):.3f} dB"]
+            "ripple_mvpp": peak_to_peak(time, output, *average) * 1e3}, \
+        [f"static gain {20 * math.log10(gain):.3f} dB", f"completed with {settings}"]
 
 
 def chop_gain(context):
@@ -324,14 +351,19 @@ def chop_gain(context):
     length = CHOP_SETTLE / CHOP + 2 / SINE
     source = [f"vinp inp 0 dc {INPUT_LEVEL} sin({INPUT_LEVEL} {SINE_AMPLITUDE / 2:g} {SINE:g})",
               f"vinn inn 0 dc {INPUT_LEVEL} sin({INPUT_LEVEL} {-SINE_AMPLITUDE / 2:g} {SINE:g})"]
-    time, output = chopped(context, source, "chop_sine", length, SINE_STEP)
+    time, output, settings = chopped(context, source, "chop_sine", length, SINE_STEP)
     start = CHOP_SETTLE / CHOP
     amplitude = sine_amplitude(time, output, SINE, start, start + 1 / SINE)
     return {"gain_chop_db": 20 * math.log10(amplitude / SINE_AMPLITUDE),
-            "gain_db": 20 * math.log10(static_gain(context))}, []
+            "gain_db": 20 * math.log10(static_gain(context))}, [f"completed with {settings}"]
 
 
-BENCHES = {"chop": chop, "chop_gain": chop_gain, "op": op, "ac": ac, "noise": noise, "loop": loop, "startup": startup}
+def chop_phase_a(context):
+    """The chop bench started from the settled phase-A state instead of the reset."""
+    return chop(context, reset=False)
+
+
+BENCHES = {"chop": chop, "chop_gain": chop_gain, "chop_phase_a": chop_phase_a, "op": op, "ac": ac, "noise": noise, "loop": loop, "startup": startup}
 
 
 def report(figures, notes):

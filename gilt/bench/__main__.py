@@ -14,11 +14,14 @@ def main(argv=None):
     parser.add_argument("name", choices=sorted(bench.BENCHES))
     parser.add_argument("--corner", help="run locally at this corner")
     parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--seed", type=int, help="with --corner: draw mismatch from this seed")
     parser.add_argument("--out", default="build/bench")
     args = parser.parse_args(argv)
     try:
         if args.corner:
-            context = bench.local(args.corner, args.temp, f"{args.out}/{args.name}_{args.corner}_{args.temp:g}")
+            suffix = "" if args.seed is None else f"_seed{args.seed}"
+            context = bench.local(args.corner, args.temp, f"{args.out}/{args.name}_{args.corner}_{args.temp:g}{suffix}",
+                                  seed=args.seed)
         else:
             context = bench.from_environment()
         figures, notes = bench.BENCHES[args.name](context)

@@ -26,22 +26,41 @@ hold the summing nodes on `vcm` and short the outputs, and Cfb leaves the reset 
 The clock's edges take 100 ns. The bench averages the differential output over chopper periods 10 to 19
 and divides by the peak static gain (`offset_uv`), does the same over periods 20 to 29 (`settle_uv`), and
 takes the peak-to-peak output over periods 10 to 19 (`ripple_mvpp`). `chop_gain`, which CI does not run
-(`python -m gilt.bench chop_gain --corner tt`), passes a 1 mV, 500 Hz sine and prints its gain beside the
-static one. The post-processing (whole-period averaging, ripple and the sine's amplitude) is in
+as a bench, passes a 1 mV, 500 Hz sine and prints its gain beside the static one; pytest runs it at tt,
+27 °C. The post-processing (whole-period averaging, ripple and the sine's amplitude) is in
 `gilt.benchpost.chop` with its tests.
 
-The chop bench runs in CI but rarely completes: most chopped transients stop on a time step at a clock
-edge (design review R25). In `signoff sim signoff/chopamp.toml chop --corner tt --samples 3 --schematic`,
-8 of 9 runs stopped so, and `chop_gain` stops too. Runs with `python -m gilt.bench chop --corner tt` gave:
+Chopped transients stop on a time step at a clock edge in about half of all runs (design review R25).
+The bench then runs the same deck again with the next settings of a fixed ladder: a 1 fF shunt capacitance
+on every node with a 1 us maximum step, then with 0.5 us, then 10 fF with 1 us. Each run prints the settings
+that completed. A run that fails with all three, or fails in any other way, fails the bench. In
+`signoff sim signoff/chopamp.toml chop --corner tt --samples 3 --schematic`, all 9 runs completed: 4 with
+the first settings, 3 with the second and 2 with the third.
 
-| point | offset_uv | ripple_mvpp | static gain, dB |
-|---|---|---|---|
-| tt, 0 °C | 0.00002 | 0.006 | 40.49 |
-| tt, 27 °C | stopped on a time step | | |
-| tt, 100 °C | 0.013 | 1.11 | 42.50 |
+| run | offset_uv | ripple_mvpp |
+|---|---|---|
+| 3 samples at tt, 0 °C (signoff sim above) | −20.2 to 43.1 | 5.1 to 120.9 |
+| 3 samples at tt, 27 °C | −23.1 to 48.1 | 4.6 to 89.2 |
+| 3 samples at tt, 100 °C | −21.5 to 40.6 | 12.0 to 116.0 |
 
-These runs carry no mismatch, so their offset is the systematic part only. The offset row and the ripple
-goal stay pending until the mismatch runs complete.
+The ripple is the triangle of the plan's formula: up to 120 mVpp needs about 2 mV of offset at the pair.
+
+The two starts of one sample (`python -m gilt.bench chop --corner tt --temp 27 --seed N` and the same
+with `chop_phase_a`, which starts from the settled phase-A state with the pair's offset stored on the
+summing nodes):
+
+| seed | offset_uv from reset | offset_uv from phase A | difference | ripple_mvpp from reset | from phase A |
+|---|---|---|---|---|---|
+| 1 | 48.09 | 47.21 | 0.88 | 8.1 | 3.5 |
+| 2 | −5.48 | −5.12 | 0.35 | 95.0 | 0.8 |
+
+The two starts agree on the offset within 1 uV, so the stored offset does not hide the residual offset
+over 3 ms. They do not agree on the ripple: from phase A the summing nodes still hold the pair's offset,
+which cancels it before it is chopped. The reset start is the amplifier's real start; the long-term state
+(design review R15) lies somewhere between the two and is not simulated.
+
+`chop_gain` at tt, 27 °C gave 39.66 dB chopped against 40.02 dB static (`python -m gilt.bench chop_gain
+--corner tt`, and `tests/test_bench.py`).
 
 ## Results on the schematic
 
