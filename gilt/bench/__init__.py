@@ -3,6 +3,7 @@
 import hashlib
 import math
 import os
+import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,9 +28,10 @@ SETTLE = 5e-3
 CHOP = 10e3
 CHOP_EDGE = 100e-9        # s; 10 ns and 50 ns edges stop mismatch samples on a time step at node ibias
 # Settings tried in order when a chopped run stops on a time step (design review R25): a shunt
-# capacitance from every node to ground, and a divisor of the maximum time step. 1 fF and 10 fF are
-# below the parasitic capacitance of any node of the layout.
-LADDER = ((1e-15, 1), (1e-15, 2), (1e-14, 1))
+# capacitance from every node to ground, and a divisor of the maximum time step. 1 and 10 fF lie far
+# below the node capacitances of the layout; 100 fF, the last resort, is about a fifth of the first
+# stage's output node. Each run prints the settings that completed.
+LADDER = ((1e-15, 1), (1e-15, 2), (1e-14, 1), (1e-14, 2), (1e-13, 1))
 RELEASE = 25e-6            # s of reset with the clock running, ending mid-way through the first half period
 CHOP_SETTLE = 10           # periods before the averaging window
 CHOP_AVERAGE = 10          # periods averaged, and again for the settling figure
@@ -105,20 +107,33 @@ def control(*body):
     return [".options gmin=1e-15", ".control", "set num_threads=1", "set filetype=binary", *body, ".endc", ".end"]
 
 
+def nominal_header(context):
+    """The point's header without mismatch and seed: the libraries' sections of the same corner."""
+    header = "\n".join(line for line in context.header.read_text().splitlines()
+                       if not line.startswith(("*", ".option seed")))
+    return header.replace("_mismatch", "") + "\n"
+
+
+def nominal(context, name):
+    """The context of the point without mismatch, its header written as `name` in the run folder."""
+    path = context.folder / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(nominal_header(context))
+    return dataclasses.replace(context, header=path)
+
+
 def settled(context, clock):
     """A .nodeset line from a transient settled after reset, cached for the other benches of the point.
 
-    Mismatch samples of one point share the state of the first one to settle: it only starts their own
-    solution, which then moves to their own offsets.
+    The transient runs without mismatch, so the mismatch samples of one point share one state,
+    whichever sample computes it. It only starts their own solution, which then moves to their own
+    offsets.
     """
-    header = "\n".join(line for line in context.header.read_text().splitlines()
-                       if not line.startswith(("*", ".option seed")))
-    header = header.replace("_mismatch", "")
-    key = hashlib.sha1(f"{header}{context.netlist.read_text()}{clock}".encode()).hexdigest()[:16]
+    key = hashlib.sha1(f"{nominal_header(context)}{context.netlist.read_text()}{clock}".encode()).hexdigest()[:16]
     cache = ROOT / "build" / "settle" / f"{key}.nodeset"
     if cache.is_file():
         return cache.read_text()
-    deck = preamble(context, f"gilt chopamp settling from reset, clk at {clock}") + \
+    deck = preamble(nominal(context, f"settle_{clock}_header.spice"), f"gilt chopamp settling from reset, clk at {clock}") + \
         supplies(context, ramp=True, clock=clock) + \
         [".options method=gear", *control(f"tran 1u {SETTLE:g} uic", "write settle.raw")]
     folder = spice.run(spice.Job(context.folder / f"settle_{clock}", "\n".join(deck) + "\n", ("settle.raw",),
@@ -324,9 +339,14 @@ def chopped(context, source, name, length, step=1e-6, reset=True):
 
 
 def static_gain(context):
-    """Peak closed-loop gain with the chopper static in phase A, as the gain row takes it."""
-    lines = preamble(context, "gilt chopamp static gain") + supplies(context, inputs=False) + \
-        [f"vin inp inn dc 0 ac 1", f"vcmi inn 0 {INPUT_LEVEL}", settled(context, 0)]
+    """Peak closed-loop gain of the point without mismatch, chopper static in phase A, as the gain row takes it.
+
+    Mismatch spreads the gain by 0.03 dB at 27 C and 0.64 dB at 100 C, but with it the operating
+    point of five of 40 samples at tt, 0 C lands in a second DC state with a gain of -23 dB, even
+    when seeded from the sample's own chopped state.
+    """
+    lines = preamble(nominal(context, "static_gain_header.spice"), "gilt chopamp static gain") + \
+        supplies(context, inputs=False) + [f"vin inp inn dc 0 ac 1", f"vcmi inn 0 {INPUT_LEVEL}", settled(context, 0)]
     folder = run(context, "static_gain", lines + control(
         "ac dec 20 1 100k", "let gain = v(outp) - v(outn)", "write gain.raw frequency gain"), ("gain.raw",))
     return float(np.max(np.abs(raw(folder, "gain.raw")[0]["gain"])))
@@ -334,10 +354,10 @@ def static_gain(context):
 
 def chop(context, reset=True):
     """Residual offset, its settling and the ripple of the chopped amplifier with the inputs shorted."""
-    gain = static_gain(context)
     periods = CHOP_SETTLE + 2 * CHOP_AVERAGE
     time, output, settings = chopped(context, [f"vinp inp 0 {INPUT_LEVEL}", f"vinn inn 0 {INPUT_LEVEL}"],
                                      "chop", periods / CHOP, reset=reset)
+    gain = static_gain(context)
     average = whole_periods(CHOP_SETTLE / CHOP, CHOP_AVERAGE, CHOP)
     later = whole_periods((CHOP_SETTLE + CHOP_AVERAGE) / CHOP, CHOP_AVERAGE, CHOP)
     return {"offset_uv": window_average(time, output, *average) / gain * 1e6,

@@ -32,18 +32,30 @@ as a bench, passes a 1 mV, 500 Hz sine and prints its gain beside the static one
 
 Chopped transients stop on a time step at a clock edge in about half of all runs (design review R25).
 The bench then runs the same deck again with the next settings of a fixed ladder: a 1 fF shunt capacitance
-on every node with a 1 us maximum step, then with 0.5 us, then 10 fF with 1 us. Each run prints the settings
-that completed. A run that fails with all three, or fails in any other way, fails the bench. In
-`signoff sim signoff/chopamp.toml chop --corner tt --samples 3 --schematic`, all 9 runs completed: 4 with
-the first settings, 3 with the second and 2 with the third.
+on every node with a 1 us maximum step, then 0.5 us, then 10 fF with 1 us and 0.5 us, and last 100 fF with
+1 us. 1 and 10 fF lie far below the node capacitances of the layout; 100 fF is about a fifth of the first
+stage's output node, so a figure made with it is of a slightly slower circuit. Each run prints the
+settings that completed. A run that fails with all five, or fails in any other way, fails the bench.
 
-| run | offset_uv | ripple_mvpp |
-|---|---|---|
-| 3 samples at tt, 0 °C (signoff sim above) | −20.2 to 43.1 | 5.1 to 120.9 |
-| 3 samples at tt, 27 °C | −23.1 to 48.1 | 4.6 to 89.2 |
-| 3 samples at tt, 100 °C | −21.5 to 40.6 | 12.0 to 116.0 |
+The gain that divides the averaged output is the peak static gain of the point without mismatch. With
+mismatch, five of 40 samples at tt, 0 °C found a second DC state in the static `.ac` with a gain of −23 dB
+(CI run of this commit's parent), even when seeded from their own chopped state, while their chopped
+transients ran in the designed state. Across the samples that found the designed state, mismatch spread the
+static gain over 0.03 dB at 27 °C, 0.16 dB at 0 °C and 0.64 dB at 100 °C, so the offset at 100 °C carries
+an error of up to 7 % from the nominal gain.
 
-The ripple is the triangle of the plan's formula: up to 120 mVpp needs about 2 mV of offset at the pair.
+`signoff sim signoff/chopamp.toml chop --corner tt --samples 9 --schematic` completed all 27 runs: 20 with
+1 fF, 5 with 10 fF and 2 with 100 fF.
+
+| point | offset_uv, 9 samples | sigma | ripple_mvpp | static gain, dB |
+|---|---|---|---|---|
+| tt, 0 °C | −51.1 to 52.2 | 38.0 | 2.9 to 118.2 | 40.49 |
+| tt, 27 °C | −57.3 to 58.6 | 42.3 | 2.7 to 88.3 | 40.02 |
+| tt, 100 °C | −51.3 to 52.1 | 37.3 | 1.8 to 92.9 | 42.50 |
+
+signoff judged |mean| + 3σ at 127 uV at tt, 27 °C, over the limit of 100 uV. By the plan's formula,
+π·GBW·Vos/fchop, 118 mVpp at 200 kHz of GBW takes about 1.9 mV of offset at the pair. We did not check
+the waveforms of these samples for the triangle's shape.
 
 The two starts of one sample (`python -m gilt.bench chop --corner tt --temp 27 --seed N` and the same
 with `chop_phase_a`, which starts from the settled phase-A state with the pair's offset stored on the
@@ -55,9 +67,10 @@ summing nodes):
 | 2 | −5.48 | −5.12 | 0.35 | 95.0 | 0.8 |
 
 The two starts agree on the offset within 1 uV, so the stored offset does not hide the residual offset
-over 3 ms. They do not agree on the ripple: from phase A the summing nodes still hold the pair's offset,
-which cancels it before it is chopped. The reset start is the amplifier's real start; the long-term state
-(design review R15) lies somewhere between the two and is not simulated.
+over 3 ms. They do not agree on the ripple. Our reading, not simulated apart: from phase A the summing
+nodes still hold the pair's offset, which cancels it before it is chopped. The reset start is the
+amplifier's real start; the long-term state (design review R15) lies somewhere between the two and is not
+simulated.
 
 `chop_gain` at tt, 27 °C gave 39.66 dB chopped against 40.02 dB static (`python -m gilt.bench chop_gain
 --corner tt`, and `tests/test_bench.py`).
