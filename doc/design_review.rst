@@ -144,7 +144,9 @@ part is not built yet names the stage that will cover it, and its rule is kept i
      - Reset at power-up, and every DC analysis started from a state settled from reset (``.nodeset`` from a
        transient).
      - ``make ampcheck``: at tt, 27 °C the ``.op`` lands on the settled state. At ss, 0 °C and ff, 100 °C it
-       still lands in the second state (listed).
+       still lands in the second state (listed). With mismatch, the static ``.ac`` of five of 40 samples at
+       tt, 0 °C lands in a state with a gain of −23 dB, even when seeded from the sample's own chopped
+       state; the chop bench therefore divides by the gain of the point without mismatch.
    * - R17
      - A CMFB that drives the gates of the long PMOS sources sees a mirror pole of 10 to 50 kHz and rang at
        11 to 15 kHz in transient, with the outputs swinging 0.25 to 0.52 V.

@@ -57,13 +57,15 @@ just built. It prints the minutes of every step and the pending list.
 
 | step | minutes, 8 cores (measured) | minutes, 2 cores (estimated) |
 |---|---|---|
-| install | 0.6 | 0.6 |
-| lookup tables | 2.3 | 6 |
-| lutcheck, opcheck, sizes | 0.3 | 0.6 |
-| ampcheck | 1.2 | 1.5 |
-| pytest | 1.5 | 3 |
-| signoff, with the benches at 15 points | 5.0 | 18 |
-| total | 10.9 | 30 |
+| install | 0.4 | 0.6 |
+| lookup tables | 1.5 | 6 |
+| lutcheck, opcheck, sizes | 0.2 | 0.6 |
+| ampcheck | 0.8 | 1.5 |
+| pytest | 1.7 | 3.5 |
+| signoff, with the benches at 15 points and the chop bench's 120 mismatch runs | 8.7 | 41 |
+| total | 13.4 | 53 |
 
-The 8-core column is a run of `.ci/run` on a clean clone on this machine. The 2-core column scales each
-step by the CPU time it used.
+The 8-core column is a run of `.ci/run` on a clean clone of commit 75d0aec on this machine. The 2-core
+column scales each step by the CPU time it used; for signoff, the 18 minutes of the benches at 15 points
+plus 120 chop runs at the 23 s of CPU that each took in `signoff sim ... chop --samples 9`. The 2-core
+total lies close to the 60-minute limit of CI.

@@ -44,18 +44,20 @@ transients ran in the designed state. Across the samples that found the designed
 static gain over 0.03 dB at 27 °C, 0.16 dB at 0 °C and 0.64 dB at 100 °C, so the offset at 100 °C carries
 an error of up to 7 % from the nominal gain.
 
-`signoff sim signoff/chopamp.toml chop --corner tt --samples 9 --schematic` completed all 27 runs: 20 with
-1 fF, 5 with 10 fF and 2 with 100 fF.
+In the CI run of commit 75d0aec, all 120 runs of the chop bench completed: 93 with 1 fF, 20 with 10 fF and
+7 with 100 fF.
 
-| point | offset_uv, 9 samples | sigma | ripple_mvpp | static gain, dB |
-|---|---|---|---|---|
-| tt, 0 °C | −51.1 to 52.2 | 38.0 | 2.9 to 118.2 | 40.49 |
-| tt, 27 °C | −57.3 to 58.6 | 42.3 | 2.7 to 88.3 | 40.02 |
-| tt, 100 °C | −51.3 to 52.1 | 37.3 | 1.8 to 92.9 | 42.50 |
+| point | offset_uv, 40 samples | mean | sigma | \|mean\| + 3σ | ripple_mvpp, largest | samples over 100 mVpp |
+|---|---|---|---|---|---|---|
+| tt, 0 °C | −66.5 to 52.2 | −6.7 | 32.3 | 103.5 | 128.1 | 5 |
+| tt, 27 °C | −74.5 to 58.6 | −7.7 | 36.4 | 117.0 | 88.3 | 0 |
+| tt, 100 °C | −65.4 to 52.1 | −7.1 | 32.0 | 103.1 | 126.3 | 1 |
 
-signoff judged |mean| + 3σ at 127 uV at tt, 27 °C, over the limit of 100 uV. By the plan's formula,
-π·GBW·Vos/fchop, 118 mVpp at 200 kHz of GBW takes about 1.9 mV of offset at the pair. We did not check
-the waveforms of these samples for the triangle's shape.
+signoff judged the offset row at 117.0 uV (tt, 27 °C), over the limit of 100 uV, so the row stays pending
+as a first attempt. `settle_uv` lies within 0.4 uV of `offset_uv` at 0 and 27 °C, but up to 44 uV away at
+100 °C, where the leaky pseudo-resistors (design review R18) still move the summing nodes. By the plan's
+formula, π·GBW·Vos/fchop, 128 mVpp at 200 kHz of GBW takes about 2 mV of offset at the pair. We did not
+check the waveforms of these samples for the triangle's shape.
 
 The two starts of one sample (`python -m gilt.bench chop --corner tt --temp 27 --seed N` and the same
 with `chop_phase_a`, which starts from the settled phase-A state with the pair's offset stored on the
