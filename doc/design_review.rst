@@ -5,8 +5,8 @@ The table keeps every failing case found in a review of the amplifier, its sever
 run that covers it. Rows R1 to R12 come from the review of the plan before any design work. Rows R13 to R15
 come from a second reading of the plan and the specification, in which nothing was simulated. Rows R16 to
 R19 were found while taking the first sized netlist to its operating point, and rows R20 to R27 by a fresh
-review of the first design's departures from the plan, which simulated every case but R24 on the netlist. Row R28
-was found while building the chop bench. A row whose
+review of the first design's departures from the plan, which simulated every case but R24 on the netlist. Rows R28
+and R29 were found while building the chop bench. A row whose
 part is not built yet names the stage that will cover it, and its rule is kept in the row until then.
 
 .. list-table::
@@ -244,3 +244,12 @@ part is not built yet names the stage that will cover it, and its rule is kept i
      - fixed: the bench starts from the amplifier's own reset, released 25 us into a clock that runs from
        the first instant, and writes the summing nodes beside the outputs for inspection.
      - the ``chop`` bench at tt: 0.006 mVpp at 0 °C and 1.11 mVpp at 100 °C (nominal, ``python -m gilt.bench chop``)
+   * - R29
+     - The cascodes sit outside ``CHd`` and ``CHp``, so their mismatch is not chopped. With 18 um by 1 um
+       cascodes the residual offset had a σ of 32 to 36 uV over 40 samples at tt, and |mean| + 3σ of
+       117 uV at 27 °C, over the 100 uV row.
+     - high
+     - fixed: cascodes of 36 um by 2 um (four times the area, the same W/L); σ fell to 15 to 17 uV over
+       9 samples. The cost is headroom at ss, 100 °C (18.2 mV on paper, against 40.4 mV).
+     - the ``chop`` bench and the offset row on the schematic; the mismatch-group runs in the amplifier
+       notes (Residual offset)

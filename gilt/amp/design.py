@@ -27,9 +27,9 @@ CC_UNITS = 3
 CVCM_UM = 20.0                # decoupling of vcm
 
 # GEOMETRY CHOICES (finger width um, fingers, L um)
-NCASCODE = (2.0, 9, 1.0)
+NCASCODE = (2.0, 18, 2.0)
 NCASCODE_DIODE = (1.0, 1, 60.0)
-PCASCODE = (2.0, 9, 1.0)
+PCASCODE = (2.0, 18, 2.0)
 PCASCODE_DIODE = (1.0, 1, 60.0)
 LEVEL_DENSE = (1.0, 1, 60.0)
 LEVEL_SPARSE = (5.0, 1, 4.0)

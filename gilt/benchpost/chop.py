@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from gilt.benchpost import PostError
+from gilt.benchpost import PostError, vectors
 from gilt.benchpost.waves import read_wrdata
 
 # The record may miss a window edge by the rounding of wrdata's nine printed digits
@@ -16,14 +16,7 @@ WHOLE_TOLERANCE = 1e-6
 
 
 def record(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise PostError(f"time and value shapes differ ({t.shape} and {v.shape})")
-    if len(t) < 2:
-        raise PostError(f"record has {len(t)} samples, at least 2 are needed")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise PostError("record holds a value that is not finite")
+    t, v = vectors(t, v, float, ("time", "value"), "record", "samples")
     if np.any(np.diff(t) < 0):
         raise PostError("time falls inside the record")
     return t, v

@@ -6,7 +6,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from gilt.benchpost import PostError
+from gilt.benchpost import PostError, vectors
 from gilt.benchpost.waves import read_wrdata
 
 
@@ -30,14 +30,7 @@ def loop_gain(tv, ti):
 
 
 def crossover(f, t):
-    f = np.asarray(f, dtype=float)
-    t = np.asarray(t, dtype=complex)
-    if f.ndim != 1 or f.shape != t.shape:
-        raise PostError(f"frequency and loop gain shapes differ ({f.shape} and {t.shape})")
-    if len(f) < 2:
-        raise PostError(f"sweep has {len(f)} points, at least 2 are needed")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(t))):
-        raise PostError("sweep holds a value that is not finite")
+    f, t = vectors(f, t, complex, ("frequency", "loop gain"), "sweep", "points")
     if f[0] <= 0 or np.any(np.diff(f) <= 0):
         raise PostError("sweep frequencies must be positive and rising")
     if np.any(t == 0):

@@ -32,8 +32,8 @@ sources. The second stage is a PMOS common-source stage with an NMOS current-sou
 |---|---|---|---|
 | M1p, M1n | 10 um x 8, 10 um (800 um2) | 405 nA | input pair, weak inversion |
 | MT + MTX | 2 um x 14, 40 um + 2 um x 4, 4 um | 630 + 180 nA | tail, fixed part and CMFB part |
-| MNCp, MNCn | 2 um x 9, 1 um | 405 nA | NMOS cascodes |
-| MPCp, MPCn | 2 um x 9, 1 um | 405 nA | PMOS cascodes |
+| MNCp, MNCn | 2 um x 18, 2 um | 405 nA | NMOS cascodes (2 um x 9, 1 um in the first attempt) |
+| MPCp, MPCn | 2 um x 18, 2 um | 405 nA | PMOS cascodes (2 um x 9, 1 um in the first attempt) |
 | MPFp, MPFn | 2 um x 9, 60 um stack (1080 um2) | 405 nA | PMOS sources |
 | M2p, M2n | 1 um x 1, 40 um stack | 45 nA | second stage |
 | MLp, MLn | 2 um x 1, 40 um stack | 45 nA | second-stage loads |
@@ -103,18 +103,20 @@ mirror ratios and the pseudo-resistor ratio above.
 | figure | worst on paper | where | row or goal |
 |---|---|---|---|
 | supply current | 1.40 uA | every point | 1.5 uA |
-| noise at 1 kHz | 83.3 nV/rtHz | ss, 100 °C | 100 nV/rtHz |
+| noise at 1 kHz | 83.1 nV/rtHz | ss, 100 °C | 100 nV/rtHz |
 | GBW | 174 to 237 kHz | | 150 to 250 kHz aim |
 | closed-loop bandwidth | 1.46 kHz | 100 °C | 1 kHz |
 | ripple, π·GBW·Vos/fchop | 43.6 mVpp | 0 °C | 100 mVpp goal |
-| smallest VDS − VDSsat | 40.4 mV (NMOS cascode) | ss, 100 °C | 50 mV goal |
+| smallest VDS − VDSsat | 18.2 mV (NMOS cascode) | ss, 100 °C | 50 mV goal |
 | summing node below target | 43 mV | 100 °C | 50 mV |
 | static high-pass corner | 20.7 Hz | ff, 0 °C | 200 Hz |
 
-The headroom goal of 50 mV is missed on paper at six points, by up to 10 mV: the NMOS cascode at ss,
-100 °C (40.4 mV), the PMOS source at ff, 0 °C (47.9 mV) and sf, 0 °C (49.1 mV), and the PMOS cascode at ff,
-100 °C (48.4 mV). The reason is that the second stage sets the first stage's output from one PMOS VSG,
-which moves 0.14 V over corners while the output window moves less.
+The headroom goal of 50 mV is missed on paper at three points: the NMOS cascode at ss, 100 °C (18.2 mV)
+and fs, 100 °C (41.5 mV), and the PMOS cascode at ff, 100 °C (44.9 mV). The reason is that the second
+stage sets the first stage's output from one PMOS VSG, which moves 0.14 V over corners while the output
+window moves less. With the first attempt's 1 um cascodes the worst point was 40.4 mV at ss, 100 °C, and
+the PMOS sources missed at ff, 0 °C (47.9 mV) and sf, 0 °C (49.1 mV); the longer cascodes need more VGS
+when hot and slow, and less when cold (see Residual offset below).
 
 ## The netlist at its operating point
 
@@ -162,3 +164,32 @@ We conclude that a replica-tracked gate bias needs the replica's gate within a f
 summing node while the bias diode stays saturated, and none of the three gives both. The next attempt
 should try a servo that holds the pseudo-resistor's drop at a fixed fraction of UT, or a symmetric element
 with a bias that can source and sink current (design review R22).
+
+## Residual offset
+
+The first sizing (1 um cascodes) missed the offset row on the schematic: |mean| + 3σ over 40 samples was
+117.0 uV at tt, 27 °C (CI run of commit 75d0aec). To find the source we ran one mismatch sample
+(`python -m gilt.bench chop --corner tt --temp 27 --seed 1`, 48.1 uV) with mismatch switched off
+(`mm_ok=0`) on all devices but one group:
+
+| group with mismatch | offset (uV) |
+|---|---|
+| all devices | 48.1 |
+| input pair | 0.0 |
+| PMOS sources | 0.0 |
+| chopper switches | −1.6 |
+| cascodes | −17.9 |
+| second stage | 0.1 |
+| CMFB, pseudo-resistors, bias, clock and reset logic | 0.0 each |
+| pair and cascodes | −18.9 |
+| switches and cascodes | 14.2 |
+| pair, switches, cascodes and sources | 22.0 |
+
+The pair and the PMOS sources are chopped cleanly. The cascodes sit outside `CHd` and `CHp`, so their
+mismatch is not chopped, and it acts together with the switches' mismatch; the groups do not add up, so
+other pairings count too. The same sample with cascodes of four times the area gave 23.0 uV (18 um by
+4 um) and 18.9 uV (72 um by 1 um). We chose 36 um by 2 um (18 fingers of 2 um), which keeps W/L and so
+the cascode's VGS to first order. This is the second attempt at the
+offset row. `signoff sim signoff/chopamp.toml chop --corner tt --samples 9 --schematic` then gave σ of 15.1,
+16.8 and 14.6 uV at 0, 27 and 100 °C (against 38.0, 42.3 and 37.3 uV before) and |mean| + 3σ of 57.3 uV
+at tt, 27 °C. The cost is headroom at hot, slow corners (above).
