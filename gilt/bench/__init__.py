@@ -122,6 +122,26 @@ def nominal(context, name):
     return dataclasses.replace(context, header=path)
 
 
+def stopping(context, name, lines, tran, write, output, ladder):
+    """Run a transient deck, and run it again with the next settings of `ladder` while it stops on a time step.
+
+    `tran` makes the tran line from a step divisor. Any other failure, or the last settings failing,
+    raises. Returns the run folder and the settings that completed.
+    """
+    for attempt, (cshunt, divide) in enumerate(ladder, start=1):
+        settings = f"cshunt={cshunt:g}, step divided by {divide}"
+        options = ".options method=gear" + (f" cshunt={cshunt:g}" if cshunt else "")
+        try:
+            folder = run(context, f"{name}_{attempt}", lines + [options] + control(tran(divide), write), (output,))
+        except spice.SpiceError as error:
+            stopped = error.log is not None and Path(error.log).is_file() and \
+                "Timestep too small" in Path(error.log).read_text(errors="replace")
+            if stopped and attempt < len(ladder):
+                continue
+            raise
+        return folder, settings
+
+
 def settled(context, clock):
     """A .nodeset line from a transient settled after reset, cached for the other benches of the point.
 
@@ -134,10 +154,10 @@ def settled(context, clock):
     if cache.is_file():
         return cache.read_text()
     deck = preamble(nominal(context, f"settle_{clock}_header.spice"), f"gilt chopamp settling from reset, clk at {clock}") + \
-        supplies(context, ramp=True, clock=clock) + \
-        [".options method=gear", *control(f"tran 1u {SETTLE:g} uic", "write settle.raw")]
-    folder = spice.run(spice.Job(context.folder / f"settle_{clock}", "\n".join(deck) + "\n", ("settle.raw",),
-                                 "settle.sp"))
+        supplies(context, ramp=True, clock=clock)
+    # The first try adds no shunt capacitance; the ladder follows for runs that stop on a time step
+    folder, _ = stopping(context, f"settle_{clock}", deck, lambda divide: f"tran {1e-6 / divide:g} {SETTLE:g} uic",
+                         "write settle.raw", "settle.raw", ((0, 1),) + LADDER)
     line = nodeset(folder / "settle.raw")
     cache.parent.mkdir(parents=True, exist_ok=True)
     temporary = cache.with_suffix(f".{os.getpid()}")
@@ -322,20 +342,11 @@ def chopped(context, source, name, length, step=1e-6, reset=True):
     lines += [f"vclk clk 0 pulse(0 {context.vdd} 0 {CHOP_EDGE:g} {CHOP_EDGE:g} {half - CHOP_EDGE:g} {2 * half:g})"]
     if reset:
         lines += [f"vrst rst 0 pwl(0 {context.vdd} {RELEASE:g} {context.vdd} {RELEASE + CHOP_EDGE:g} 0)"]
-    for attempt, (cshunt, divide) in enumerate(LADDER, start=1):
-        settings = f"cshunt={cshunt:g}, maximum step {step / divide:g} s"
-        try:
-            folder = run(context, f"{name}_{attempt}", lines + [f".options method=gear cshunt={cshunt:g}"] + control(
-                f"tran {step / divide:g} {length:g} 0 {step / divide:g}",
-                "write chop.raw time v(outp) v(outn) v(xdut.sp) v(xdut.sn)"), ("chop.raw",))
-        except spice.SpiceError as error:
-            stopped = error.log is not None and Path(error.log).is_file() and \
-                "Timestep too small" in Path(error.log).read_text(errors="replace")
-            if stopped and attempt < len(LADDER):
-                continue
-            raise
-        plot = raw(folder, "chop.raw")[0]
-        return plot["time"].real, plot["v(outp)"].real - plot["v(outn)"].real, settings
+    folder, settings = stopping(context, name, lines,
+                                lambda divide: f"tran {step / divide:g} {length:g} 0 {step / divide:g}",
+                                "write chop.raw time v(outp) v(outn) v(xdut.sp) v(xdut.sn)", "chop.raw", LADDER)
+    plot = raw(folder, "chop.raw")[0]
+    return plot["time"].real, plot["v(outp)"].real - plot["v(outn)"].real, settings
 
 
 def static_gain(context):
