@@ -57,15 +57,15 @@ just built. It prints the minutes of every step and the pending list.
 
 | step | minutes, 8 cores (measured) | minutes, 2 cores (estimated) |
 |---|---|---|
-| install | 0.4 | 0.6 |
-| lookup tables | 1.5 | 6 |
+| install | 0.6 | 0.6 |
+| lookup tables | 2.1 | 6 |
 | lutcheck, opcheck, sizes | 0.2 | 0.6 |
-| ampcheck | 0.8 | 1.5 |
-| pytest | 1.7 | 3.5 |
-| signoff, with the benches at 15 points and the chop bench's 120 mismatch runs | 8.7 | 41 |
-| total | 13.4 | 53 |
+| ampcheck | 0.9 | 1.5 |
+| pytest | 2.6 | 4 |
+| signoff, with the benches at 15 points and the chop bench's 120 mismatch runs | 13.4 | 60 |
+| total | 19.9 | 73 |
 
-The 8-core column is a run of `.ci/run` on a clean clone of commit 75d0aec on this machine. The 2-core
-column scales each step by the CPU time it used; for signoff, the 18 minutes of the benches at 15 points
-plus 120 chop runs at the 23 s of CPU that each took in `signoff sim ... chop --samples 9`. The 2-core
-total lies close to the 60-minute limit of CI.
+The 8-core column is a run of `.ci/run` on a clean clone of commit 85f241d on this machine. The 2-core
+column scales each step by the CPU time it used; for signoff, the 41 minutes estimated for the run of
+commit 75d0aec (8.7 minutes on 8 cores), scaled by the longer run. On 2 cores the whole would overrun the
+60-minute limit of CI; the chop bench's reruns on a time step (design review R25) take much of it.

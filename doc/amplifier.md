@@ -192,4 +192,6 @@ other pairings count too. The same sample with cascodes of four times the area g
 the cascode's VGS to first order. This is the second attempt at the
 offset row. `signoff sim signoff/chopamp.toml chop --corner tt --samples 9 --schematic` then gave σ of 15.1,
 16.8 and 14.6 uV at 0, 27 and 100 °C (against 38.0, 42.3 and 37.3 uV before) and |mean| + 3σ of 57.3 uV
-at tt, 27 °C. The cost is headroom at hot, slow corners (above).
+at tt, 27 °C. Over 40 samples in the CI run of commit 85f241d, σ was 18.8, 15.7 and 13.6 uV and
+|mean| + 3σ 57.7, 50.5 and 43.4 uV at 0, 27 and 100 °C, so the offset row is met on the schematic. The
+cost is headroom at hot, slow corners (above).

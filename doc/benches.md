@@ -44,20 +44,22 @@ transients ran in the designed state. Across the samples that found the designed
 static gain over 0.03 dB at 27 °C, 0.16 dB at 0 °C and 0.64 dB at 100 °C, so the offset at 100 °C carries
 an error of up to 7 % from the nominal gain.
 
-In the CI run of commit 75d0aec, all 120 runs of the chop bench completed: 93 with 1 fF, 20 with 10 fF and
-7 with 100 fF.
+In the CI run of commit 85f241d, with the 2 um cascodes, all 120 runs of the chop bench completed: 92 with
+1 fF, 21 with 10 fF and 7 with 100 fF. The first attempt's figures (1 um cascodes, CI run of commit
+75d0aec) are in the last two columns.
 
-| point | offset_uv, 40 samples | mean | sigma | \|mean\| + 3σ | ripple_mvpp, largest | samples over 100 mVpp |
-|---|---|---|---|---|---|---|
-| tt, 0 °C | −66.5 to 52.2 | −6.7 | 32.3 | 103.5 | 128.1 | 5 |
-| tt, 27 °C | −74.5 to 58.6 | −7.7 | 36.4 | 117.0 | 88.3 | 0 |
-| tt, 100 °C | −65.4 to 52.1 | −7.1 | 32.0 | 103.1 | 126.3 | 1 |
+| point | offset_uv, 40 samples | mean | sigma | \|mean\| + 3σ | ripple_mvpp, largest | over 100 mVpp | \|mean\| + 3σ, 1 um | sigma, 1 um |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0 °C | −76.9 to 26.3 | 1.3 | 18.8 | 57.7 | 1030.4 | 5 | 103.5 | 32.3 |
+| tt, 27 °C | −30.0 to 29.3 | 3.3 | 15.7 | 50.5 | 108.2 | 1 | 117.0 | 36.4 |
+| tt, 100 °C | −26.0 to 25.8 | 2.6 | 13.6 | 43.4 | 151.5 | 4 | 103.1 | 32.0 |
 
-signoff judged the offset row at 117.0 uV (tt, 27 °C), over the limit of 100 uV, so the row stays pending
-as a first attempt. `settle_uv` lies within 0.4 uV of `offset_uv` at 0 and 27 °C, but up to 44 uV away at
-100 °C, where the leaky pseudo-resistors (design review R18) still move the summing nodes. By the plan's
-formula, π·GBW·Vos/fchop, 128 mVpp at 200 kHz of GBW takes about 2 mV of offset at the pair. We did not
-check the waveforms of these samples for the triangle's shape.
+signoff judged the offset row met on the schematic at 57.7 uV (tt, 0 °C). The ripple goal is missed: one
+sample at 0 °C (sample 17, −76.9 uV) swings 1030 mVpp, which is not the triangle of an offset and is not
+explained yet; nine more lie between 100 and 152 mVpp. `settle_uv` lies within 8 uV of `offset_uv` at 0
+and 27 °C, but up to 52 uV away at 100 °C, where the leaky pseudo-resistors (design review R18) still move
+the summing nodes. By the plan's formula, π·GBW·Vos/fchop, 150 mVpp at 200 kHz of GBW takes about 2.4 mV of
+offset at the pair. We did not check the waveforms of these samples for the triangle's shape.
 
 The two starts of one sample (`python -m gilt.bench chop --corner tt --temp 27 --seed N` and the same
 with `chop_phase_a`, which starts from the settled phase-A state with the pair's offset stored on the
@@ -81,33 +83,40 @@ simulated.
 
 | point | idd (uA) | margin (mV) | gain (dB) | bw (Hz) | fhp (Hz) | zin (MΩ) | noise (nV/rtHz) | PM (°) | CM PM (°) | startup (us) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 0 °C | 1.447 | 9 | 40.5 | 1835 | 14 | 8.2 | 66 | 89 | 85 | 151 |
-| tt, 27 °C | 1.448 | 58 | 40.0 | 2001 | 123 | 9.0 | 78 | 85 | 81 | 156 |
-| tt, 100 °C | 1.460 | 20 | 42.5 | 3696 | 2584 | 17.6 | 236 | 20 | 68 | 2802 |
-| ss, 0 °C | 0.564 | −208 | 39.6 | 18 | 17 | 12.5 | 5467 | none | none | 226 |
-| ss, 27 °C | 1.462 | 66 | 40.0 | 1477 | 18 | 5.4 | 69 | none | none | 234 |
-| ss, 100 °C | 1.473 | 31 | none | none | none | none | none | none | none | 1272 |
-| ff, 0 °C | 1.419 | 61 | 40.1 | 2547 | 112 | 10.5 | 84 | 80 | 47 | 144 |
-| ff, 27 °C | 1.413 | 35 | 40.5 | 2848 | 788 | 12.5 | 122 | 58 | 44 | 157 |
-| ff, 100 °C | 1.172 | −182 | 2.7 | 79700 | 5463 | 11.1 | 1246 | none | none | none |
-| sf, 0 °C | 1.437 | 56 | 40.0 | 2215 | 63 | 9.7 | 67 | 84 | 64 | 123 |
-| sf, 27 °C | 1.436 | 33 | 40.2 | 2274 | 357 | 10.9 | 87 | 73 | 61 | 128 |
-| sf, 100 °C | 1.446 | 14 | 51.2 | 4350 | 3912 | 30.8 | 316 | 5 | 54 | 2670 |
-| fs, 0 °C | 0.708 | −195 | −11.9 | 106700 | 7600 | 12.2 | 5482 | none | none | 182 |
-| fs, 27 °C | 1.455 | 31 | 40.1 | 1773 | 21 | 7.3 | 76 | 93 | 108 | 188 |
-| fs, 100 °C | 1.472 | 20 | 40.2 | 3177 | 1748 | 11.0 | 186 | 34 | 87 | 2496 |
+| tt, 0 °C | 1.448 | 10 | 40.5 | 1860 | 14 | 8.2 | 66 | 89 | 84 | 146 |
+| tt, 27 °C | 1.448 | 62 | 40.0 | 2014 | 127 | 9.0 | 78 | 85 | 80 | 156 |
+| tt, 100 °C | 1.460 | 38 | 42.6 | 3717 | 2608 | 17.7 | 235 | 20 | 67 | 2804 |
+| ss, 0 °C | 0.566 | −210 | none | none | none | none | 38658 | none | none | 210 |
+| ss, 27 °C | 1.462 | 62 | 40.0 | 1487 | 19 | 5.4 | 69 | none | none | 228 |
+| ss, 100 °C | 1.474 | 12 | 39.2 | 2438 | 1024 | 7.6 | 134 | none | none | 1270 |
+| ff, 0 °C | 1.419 | 58 | 40.1 | 2564 | 113 | 10.5 | 84 | 80 | 46 | 146 |
+| ff, 27 °C | 1.413 | 49 | 40.5 | 2865 | 791 | 12.6 | 122 | 58 | 44 | 159 |
+| ff, 100 °C | 1.174 | −183 | 2.6 | 73217 | 5356 | 11.1 | 1240 | none | none | none |
+| sf, 0 °C | 1.437 | 58 | 40.0 | 2229 | 63 | 9.7 | 67 | 84 | 64 | 112 |
+| sf, 27 °C | 1.436 | 52 | 40.2 | 2287 | 356 | 10.9 | 87 | 73 | 61 | 126 |
+| sf, 100 °C | 1.447 | 34 | 52.1 | 4348 | 3973 | 29.0 | 315 | 5 | 54 | 2674 |
+| fs, 0 °C | 0.717 | −197 | −11.4 | 3290 | 7514 | 12.2 | 5174 | none | none | 180 |
+| fs, 27 °C | 1.455 | 33 | 40.1 | 1785 | 21 | 7.3 | 76 | 93 | 108 | none |
+| fs, 100 °C | 1.472 | 37 | 40.2 | 3203 | 1759 | 11.0 | 186 | 34 | 87 | 2498 |
 
-Figures from `signoff run signoff/chopamp.toml` on the schematic, the worst of the two clock phases, and
-"none" where the run gave no value. Only the supply current holds at every point (1.473 uA at worst).
-Three patterns stand out:
+Figures from `signoff run signoff/chopamp.toml` on the schematic in the CI run of commit 85f241d (the
+2 um cascodes), the worst of the two clock phases (for the gain, the phase farther from 39.5 dB), and
+"none" where the run gave no value. Only the supply current holds at every point where it was measured
+(1.474 uA at worst, ss, 100 °C). Three patterns stand out:
 
 - At ss, 0 °C, fs, 0 °C and ff, 100 °C the DC solution lands in the second state with the outputs at ground
   (design review R16, R20), so the other figures there describe that state.
 - At 100 °C the pseudo-resistors conduct far more than the pair's leakage needs, so the static high-pass
-  corner reaches 1.7 to 3.9 kHz, the noise at 1 kHz reaches 186 to 316 nV/rtHz and the phase margin falls to
+  corner reaches 1.0 to 4.0 kHz, the noise at 1 kHz reaches 134 to 315 nV/rtHz and the phase margin falls to
   5 to 34° (design review R18, R22, R24).
-- At 27 °C and 0 °C in the designed state the rows are met: gain 40.0 to 40.5 dB, bandwidth 1.5 to 2.8 kHz,
-  noise 66 to 122 nV/rtHz (ff, 27 °C is over), phase margin 58 to 93°.
+- At 27 °C and 0 °C in the designed state the gain, bandwidth and phase margin rows are met: gain 40.0 to
+  40.5 dB, bandwidth 1.5 to 2.9 kHz, phase margin 58 to 93°; the noise is 66 to 122 nV/rtHz (ff, 27 °C is
+  over).
+- The start-up run at fs, 27 °C stops on a time step; it has no ladder yet.
+
+Against the first attempt's 1 um cascodes (CI run of commit 75d0aec) most figures moved by a few percent;
+the smallest margins moved most: from 31 to 12 mV at ss, 100 °C, from 20 to 38 mV at tt, 100 °C and from 35
+to 49 mV at ff, 27 °C.
 
 ## Cross-checks
 
