@@ -25,6 +25,7 @@ ZIN_FREQUENCY = 1e4
 NOISE_FREQUENCY = 1e3
 PHASES = {"a": 0, "b": 1}  # clk held low, then high
 SETTLE = 5e-3
+RESET_END = 310e-6         # s; the ramped supply holds rst high until 300 us and releases it by here
 CHOP = 10e3
 CHOP_EDGE = 100e-9        # s; 10 ns and 50 ns edges stop mismatch samples on a time step at node ibias
 # Settings tried in order when a chopped run stops on a time step (design review R25): a shunt
@@ -92,7 +93,7 @@ def supplies(context, *, ramp=False, clock=0, feedback=True, inputs=True):
     vdd = context.vdd
     if ramp:
         lines = [f"vdd vdd 0 pwl(0 0 20u {vdd})", f"ib vdd ibias pwl(0 0 20u {IBIAS})",
-                 f"vrst rst 0 pwl(0 0 20u {vdd} 300u {vdd} 310u 0)"]
+                 f"vrst rst 0 pwl(0 0 20u {vdd} {RESET_END - 10e-6:g} {vdd} {RESET_END:g} 0)"]
     else:
         lines = [f"vdd vdd 0 {vdd}", f"ib vdd ibias {IBIAS}", "vrst rst 0 0"]
     lines += [f"vclk clk 0 {clock * vdd}", f"cl1 outp 0 {LOAD}", f"cl2 outn 0 {LOAD}"]
@@ -101,6 +102,11 @@ def supplies(context, *, ramp=False, clock=0, feedback=True, inputs=True):
     if feedback:
         lines += ["xdut vdd 0 inp inn outp outn outp outn ibias clk rst vcm chopamp"]
     return lines
+
+
+def differential_input(context, clock):
+    """An AC source across the inputs, their DC level, and the settled state of the clock phase."""
+    return [f"vin inp inn dc 0 ac 1", f"vcmi inn 0 {INPUT_LEVEL}", settled(context, clock)]
 
 
 def control(*body):
@@ -200,8 +206,7 @@ def ac(context):
     figures, notes = {}, []
     for phase, clock in PHASES.items():
         lines = preamble(context, f"gilt chopamp closed-loop ac, phase {phase}") + \
-            supplies(context, clock=clock, inputs=False) + \
-            [f"vin inp inn dc 0 ac 1", f"vcmi inn 0 {INPUT_LEVEL}", settled(context, clock)]
+            supplies(context, clock=clock, inputs=False) + differential_input(context, clock)
         folder = run(context, f"ac_{phase}", lines + control(
             "ac dec 40 1 1e6", "let gain = v(outp) - v(outn)", "write ac.raw frequency gain"), ("ac.raw",))
         plot = raw(folder, "ac.raw")[0]
@@ -228,8 +233,7 @@ def noise(context):
     figures = {}
     for phase, clock in PHASES.items():
         lines = preamble(context, f"gilt chopamp input noise, phase {phase}") + \
-            supplies(context, clock=clock, inputs=False) + \
-            [f"vin inp inn dc 0 ac 1", f"vcmi inn 0 {INPUT_LEVEL}", settled(context, clock)]
+            supplies(context, clock=clock, inputs=False) + differential_input(context, clock)
         folder = run(context, f"noise_{phase}", lines + control(
             f"noise v(outp,outn) vin dec 10 {NOISE_FREQUENCY / 10:g} {NOISE_FREQUENCY * 10:g}", "setplot noise1",
             "write noise.raw frequency inoise_spectrum"), ("noise.raw",))
@@ -289,17 +293,18 @@ def loop(context):
 def startup(context):
     """Time from the release of reset until both outputs stay within 1 mV of their final values."""
     lines = preamble(context, "gilt chopamp start-up from a dead supply") + supplies(context, ramp=True)
-    folder = run(context, "startup", lines + [".options method=gear"] + control(
-        f"tran 1u {SETTLE:g} uic", "write startup.raw time v(outp) v(outn)"), ("startup.raw",))
+    # The same deck as the settling transient, with the same ladder when it stops on a time step
+    folder, settings = stopping(context, "startup", lines, lambda divide: f"tran {1e-6 / divide:g} {SETTLE:g} uic",
+                                "write startup.raw time v(outp) v(outn)", "startup.raw", ((0, 1),) + LADDER)
     plot = raw(folder, "startup.raw")[0]
     time = plot["time"].real
-    release = 310e-6
+    release = RESET_END
     tail = time >= time[-1] - 0.5e-3
     worst = 0.0
     for name in ("v(outp)", "v(outn)"):
         value = plot[name].real
         worst = max(worst, settle_time(time, value, float(np.mean(value[tail])), 1e-3, release))
-    return {"startup_us": worst * 1e6}, []
+    return {"startup_us": worst * 1e6}, [f"completed with {settings}"]
 
 
 def open_loop(context, clock=0):
@@ -357,7 +362,7 @@ def static_gain(context):
     when seeded from the sample's own chopped state.
     """
     lines = preamble(nominal(context, "static_gain_header.spice"), "gilt chopamp static gain") + \
-        supplies(context, inputs=False) + [f"vin inp inn dc 0 ac 1", f"vcmi inn 0 {INPUT_LEVEL}", settled(context, 0)]
+        supplies(context, inputs=False) + differential_input(context, 0)
     folder = run(context, "static_gain", lines + control(
         "ac dec 20 1 100k", "let gain = v(outp) - v(outn)", "write gain.raw frequency gain"), ("gain.raw",))
     return float(np.max(np.abs(raw(folder, "gain.raw")[0]["gain"])))

@@ -112,7 +112,8 @@ Figures from `signoff run signoff/chopamp.toml` on the schematic in the CI run o
 - At 27 °C and 0 °C in the designed state the gain, bandwidth and phase margin rows are met: gain 40.0 to
   40.5 dB, bandwidth 1.5 to 2.9 kHz, phase margin 58 to 93°; the noise is 66 to 122 nV/rtHz (ff, 27 °C is
   over).
-- The start-up run at fs, 27 °C stops on a time step; it has no ladder yet.
+- The start-up run at fs, 27 °C stopped on a time step in that run. It now reruns with the same ladder as
+  the settling transient and gives 189.5 us (`python -m gilt.bench startup --corner fs --temp 27`).
 
 Against the first attempt's 1 um cascodes (CI run of commit 75d0aec) most figures moved by a few percent;
 the smallest margins moved most: from 31 to 12 mV at ss, 100 °C, from 20 to 38 mV at tt, 100 °C and from 35
