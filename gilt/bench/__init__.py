@@ -25,7 +25,10 @@ ZIN_FREQUENCY = 1e4
 NOISE_FREQUENCY = 1e3
 PHASES = {"a": 0, "b": 1}  # clk held low, then high
 SETTLE = 5e-3
-RESET_END = 310e-6         # s; the ramped supply holds rst high until 300 us and releases it by here
+# us; the ramped supply holds rst high until 300 us and releases it by here. Written in us in the deck:
+# the same instants written as 0.0003 and 0.00031 s moved the settled state at fs, 0 C to another wrong
+# DC state (design review R16), which drew 1.685 uA
+RESET_END_US = 310
 CHOP = 10e3
 CHOP_EDGE = 100e-9        # s; 10 ns and 50 ns edges stop mismatch samples on a time step at node ibias
 # Settings tried in order when a chopped run stops on a time step (design review R25): a shunt
@@ -93,7 +96,7 @@ def supplies(context, *, ramp=False, clock=0, feedback=True, inputs=True):
     vdd = context.vdd
     if ramp:
         lines = [f"vdd vdd 0 pwl(0 0 20u {vdd})", f"ib vdd ibias pwl(0 0 20u {IBIAS})",
-                 f"vrst rst 0 pwl(0 0 20u {vdd} {RESET_END - 10e-6:g} {vdd} {RESET_END:g} 0)"]
+                 f"vrst rst 0 pwl(0 0 20u {vdd} {RESET_END_US - 10:g}u {vdd} {RESET_END_US:g}u 0)"]
     else:
         lines = [f"vdd vdd 0 {vdd}", f"ib vdd ibias {IBIAS}", "vrst rst 0 0"]
     lines += [f"vclk clk 0 {clock * vdd}", f"cl1 outp 0 {LOAD}", f"cl2 outn 0 {LOAD}"]
@@ -298,7 +301,7 @@ def startup(context):
                                 "write startup.raw time v(outp) v(outn)", "startup.raw", ((0, 1),) + LADDER)
     plot = raw(folder, "startup.raw")[0]
     time = plot["time"].real
-    release = RESET_END
+    release = RESET_END_US * 1e-6
     tail = time >= time[-1] - 0.5e-3
     worst = 0.0
     for name in ("v(outp)", "v(outn)"):
