@@ -40,3 +40,18 @@ def finger_current(width, length, vgs, vds, vsb):
 def finger_gm_id(vgs, vsb):
     u = (vgs - 0.3 - 0.3 * vsb) / (2 * N * UT)
     return (1 / (1 + np.exp(-u))) / (np.logaddexp(0, u) * N * UT)
+
+
+def finger_gm(width, length, vgs, vds, vsb):
+    return finger_current(width, length, vgs, vds, vsb) * finger_gm_id(vgs, vsb)
+
+
+def set_switch_conductance(directory, conductances, device="sg13_lv_nmos", corner="tt", temp=27):
+    """Give every finger width its own gds at VDS = 0, the same at every VGS and VSB."""
+    path = Path(directory) / device / f"{corner}_{temp}.npz"
+    with np.load(path) as stored:
+        data = {key: stored[key] for key in stored.files}
+    for index, width in enumerate(data["widths"]):
+        data["gds"][index, :, :, 0, :] = conductances[float(width)]
+    np.savez(path, **data)
+    return Path(directory)

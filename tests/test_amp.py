@@ -5,7 +5,7 @@ import pytest
 
 from gilt import sizing
 from gilt.amp import budget
-from gilt.amp.budget import Point, evaluate, flagged, worst
+from gilt.amp.budget import Point, evaluate, worst
 from gilt.amp.check import input_noise, judge, run_point
 from gilt.lut.lookup import TableError, table
 from gilt.netlist.chopamp import design_from_record
@@ -26,11 +26,6 @@ def test_worst_noise_is_the_highest_in_either_order(order):
     results = [results[index] for index in order]
     assert worst(results, "noise_nv", highest=True)["corner"] == "ff"
     assert worst(results, "noise_nv")["corner"] == "ss"
-
-
-def test_margin_just_below_the_goal_is_flagged():
-    results = [result("tt", 27, 0.0, {"M1p": 0.0499, "MT": 0.0501})]
-    assert flagged(results) == [("tt", 27, "M1p", 0.0499)]
 
 
 def test_no_results_fail():

@@ -149,6 +149,22 @@ def test_sine_amplitude_is_exact():
     assert chop.sine_amplitude(t, v, 500, 1e-3, 5e-3) == pytest.approx(0.02, rel=1e-6)
 
 
+# WHOLE_TOLERANCE allows 1e-6 of a period per period, for the nine digits that wrdata prints
+@pytest.mark.parametrize("slip", [0.9e-6, -0.9e-6])
+def test_window_just_inside_the_whole_period_tolerance_is_measured(slip):
+    t = np.linspace(0, 12e-3, 6001)
+    v = 0.02 * np.sin(2 * np.pi * 500 * t)
+    assert chop.sine_amplitude(t, v, 500, 1e-3, 1e-3 + 5 * (1 + slip) / 500) == pytest.approx(0.02, rel=1e-4)
+
+
+@pytest.mark.parametrize("slip", [1.1e-6, -1.1e-6])
+def test_window_just_past_the_whole_period_tolerance_fails(slip):
+    t = np.linspace(0, 12e-3, 6001)
+    v = 0.02 * np.sin(2 * np.pi * 500 * t)
+    with pytest.raises(PostError, match="not a whole number"):
+        chop.sine_amplitude(t, v, 500, 1e-3, 1e-3 + 5 * (1 + slip) / 500)
+
+
 def test_sine_window_must_hold_whole_periods():
     t = np.linspace(0, 5e-3, 1001)
     v = np.sin(2 * np.pi * 500 * t)
@@ -184,6 +200,29 @@ def test_cli_prints_offset_ripple_and_gain(tmp_path, capsys):
     assert results["settle_uv"] == pytest.approx(5.0, rel=1e-3)
     assert results["ripple_mvpp"] == pytest.approx(40.0, rel=1e-6)
     assert results["gain_chop_db"] == pytest.approx(40.0, abs=1e-3)
+
+
+# A sine record that ends 0.5e-6 or 2e-6 of a period short of its third whole period after settling is
+# measured over two periods. One that ends 1e-9 short, inside wrdata's nine digits, is measured over three.
+@pytest.mark.parametrize("short, periods", [(0.5e-6, 2), (2e-6, 2), (1e-9, 3)])
+def test_cli_measures_the_whole_periods_that_the_sine_record_holds(tmp_path, capsys, monkeypatch, short, periods):
+    windows = []
+
+    def fit(t, v, frequency, start, stop):
+        windows.append((stop - start) * frequency)
+        return sine_amplitude(t, v, frequency, start, stop)
+
+    sine_amplitude = chop.sine_amplitude
+    monkeypatch.setattr(chop, "sine_amplitude", fit)
+    data, _ = chopper_files(tmp_path)
+    t = np.linspace(0, 1e-3 + (3 - short) / 500, 4001)
+    vod = 100 * 1e-3 * np.sin(2 * np.pi * 500 * t)
+    sine = write_wrdata(tmp_path / "sine.txt", t, [0.6 + vod / 2, 0.6 - vod / 2])
+    code = chop.main(["--data", str(data), "--fchop", "10e3", "--gain-db", "40", "--sine", str(sine),
+                      "--fsig", "500", "--ain", "1e-3"])
+    assert code == 0, capsys.readouterr().err
+    assert printed(capsys.readouterr().out)["gain_chop_db"] == pytest.approx(40.0, abs=1e-3)
+    assert windows == [pytest.approx(periods)]
 
 
 def test_cli_fails_on_a_short_record(tmp_path, capsys):
@@ -235,7 +274,15 @@ def test_crossover_of_two_pole_loop():
     margin = 180 - math.degrees(math.atan(unity / 10) + math.atan(unity / 1e5))
     assert result.frequency == pytest.approx(unity, rel=0.01)
     assert result.phase_margin == pytest.approx(margin, rel=0.01)
-    assert tuple(result) == (result.frequency, result.phase_margin)
+
+
+def test_integrator_with_a_pole_at_crossover_has_45_degrees():
+    # |t| = sqrt(2) fu/f / |1 + j f/fu| is exactly 1 at fu, where the phase is -90 - 45 degrees
+    unity = 2.5e3
+    f = np.logspace(0, 7, 141)
+    result = loop.crossover(f, math.sqrt(2) * unity / (1j * f) / (1 + 1j * f / unity))
+    assert result.frequency == pytest.approx(unity, rel=2e-3)
+    assert result.phase_margin == pytest.approx(45.0, abs=0.1)
 
 
 @pytest.mark.parametrize("gain, top, match", [

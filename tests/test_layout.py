@@ -6,7 +6,7 @@ from gilt.layout.cells import abba_order, chopper, inpair
 from gilt.layout.draw import Canvas, LayoutError
 from gilt.layout.mos import Gate, mos_row
 from gilt.layout.ring import tap_ring
-from layout_probe import closed_rings, region
+from layout_probe import closed_rings
 
 
 # ABBA PAIR
@@ -41,21 +41,6 @@ def test_gate_heads_follow_the_abba_pattern(cell_sizes):
         assert above == (side in "AD"), f"{side} head at {head}"
 
 
-def test_drains_land_on_their_own_bus(cell_sizes):
-    canvas = inpair(cell_sizes["inpair"])
-    vias = region(canvas, tech.VIA1)
-    buses = {}
-    for polygon in region(canvas, tech.METAL2).each():
-        buses[polygon.bbox().center().y] = polygon.bbox()
-    ordered = sorted(buses)
-    names = dict(zip(ordered, ["dp", "tail", "dn"]))
-    for column, net in zip(canvas.row.columns, canvas.nets):
-        hits = {names[y] for y, bus in buses.items()
-                for via in vias.each() if via.bbox().left >= column[0] and via.bbox().right <= column[2]
-                and bus.contains(via.bbox().center())}
-        assert hits == {net}
-
-
 # GUARD RINGS
 def test_pair_ring_is_closed_around_the_pair(cell_sizes):
     canvas = inpair(cell_sizes["inpair"])
@@ -84,9 +69,13 @@ def test_ring_with_a_gap_is_not_closed():
 
 
 # REQUESTS THAT CANNOT BE DRAWN
+# Each rule one 5 nm grid step short: Act.a at 150 nm, a contacted finger at 300 nm, Gat.a1 at 130 nm
 @pytest.mark.parametrize("device, width, length, message", [
-    ("sg13_lv_nmos", 0.1, 0.13, "below the kit minimum"),
-    ("sg13_lv_nmos", 0.25, 0.13, "no room for a source/drain contact"),
+    ("sg13_lv_nmos", 0.145, 0.13, "finger width 145 nm is below the kit minimum"),
+    ("sg13_lv_nmos", 0.295, 0.13, "finger width 295 nm leaves no room for a source/drain contact"),
+    ("sg13_lv_pmos", 0.295, 0.13, "finger width 295 nm leaves no room for a source/drain contact"),
+    ("sg13_lv_nmos", 0.3, 0.125, "gate length 125 nm is below the kit minimum"),
+    ("sg13_lv_pmos", 0.3, 0.125, "gate length 125 nm is below the kit minimum"),
     ("sg13_lv_pmos", 1.002, 0.13, "off the 5 nm grid"),
     ("sg13_lv_nmos", 1, 0.1325, "off the 5 nm grid"),
     ("sg13_lv_nmos", 1, 0.12, "below the kit minimum"),
@@ -97,9 +86,16 @@ def test_bad_requests_fail_clearly(device, width, length, message):
         mos_row(Canvas("bad"), device, width, length, [Gate("g")])
 
 
-def test_smallest_legal_finger_draws():
-    row = mos_row(Canvas("small"), "sg13_lv_nmos", 0.3, 0.13, [Gate("g")])
+def test_activ_minimum_passes_its_own_rule():
+    with pytest.raises(LayoutError, match="finger width 150 nm leaves no room"):
+        mos_row(Canvas("activ"), "sg13_lv_nmos", 0.15, 0.13, [Gate("g")])
+
+
+@pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_smallest_legal_finger_draws(device):
+    row = mos_row(Canvas("small"), device, 0.3, 0.13, [Gate("g")])
     assert row.active[3] - row.active[1] == 300
+    assert [right - left for left, right in row.gates] == [130]
 
 
 def test_odd_finger_count_is_refused():

@@ -10,7 +10,7 @@ from gilt.lut import check, grid
 from gilt.lut.build import stack_small_signal
 from gilt.lut.lookup import LUT_DIR, OffGridError, TableError, UnknownDeviceError, inversion_coefficient, lookup
 
-from synthetic_lut import N, UT, synthetic
+from synthetic_lut import N, UT, finger_current, synthetic
 
 
 @pytest.fixture(scope="module")
@@ -42,9 +42,10 @@ def test_just_past_each_edge_fails(fake, change):
 
 @pytest.mark.parametrize("request_", [{"vds": 1.2}, {"vds": 0.0}, {"vsb": 1.0}, {"vgs": 1.2}, {"vgs": 0.0}])
 def test_the_edges_themselves_are_on_the_grid(fake, request_):
-    request = {"vgs": 0.4}
+    request = {"vgs": 0.4, "vds": 0.6, "vsb": 0.0}
     request.update(request_)
-    assert at(fake, **request)["vgs"] == pytest.approx(request["vgs"])
+    expected = finger_current(10, 10, request["vgs"], request["vds"], request["vsb"])
+    assert at(fake, **request)["ids"] == pytest.approx(expected, rel=1e-6, abs=1e-28)
 
 
 def test_unknown_device_is_named(fake):
@@ -91,8 +92,23 @@ def test_inversion_coefficient_against_hand_calculation():
     assert inversion_coefficient(0.9 / (1.3 * 0.025), 1.3, 0.025) == pytest.approx(0.123457, rel=1e-4)
     # gm*n*UT/ID = 0.1 gives IC = 0.9/0.01 = 90 (strong inversion)
     assert inversion_coefficient(0.1 / (1.3 * 0.025), 1.3, 0.025) == pytest.approx(90.0, rel=1e-6)
-    ic = 90.0
-    assert (math.sqrt(1 + 4 * ic) - 1) / (2 * ic) == pytest.approx(0.1, rel=1e-9)
+
+
+# The table's gm/ID peaks at its first VGS point, where u0 = (0 - 0.3 - 0.3 VSB)/(2 N UT), so the lookup's
+# slope factor is N ln(1 + e^u0)/sigmoid(u0), slightly above N. At VGS = 0.4 V the EKV ratio
+# gm n UT/ID is then sigmoid(u)/ln(1 + e^u) n/N.
+@pytest.mark.parametrize("vgs, vsb", [(0.4, 0.0), (0.2, 0.0), (0.6, 0.4)])
+def test_slope_factor_and_inversion_coefficient_against_the_law(fake, vgs, vsb):
+    ut = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+    def ratio(u):
+        return 1 / (1 + math.exp(-u)) / math.log1p(math.exp(u))
+
+    n = N / ratio((-0.3 - 0.3 * vsb) / (2 * N * ut))
+    x = ratio((vgs - 0.3 - 0.3 * vsb) / (2 * N * ut)) * n / N
+    result = at(fake, vgs=vgs, vsb=vsb)
+    assert result["n"] == pytest.approx(n, rel=1e-4)
+    assert result["ic"] == pytest.approx((1 - x) / x ** 2, rel=1e-3)
 
 
 def test_inversion_coefficient_refuses_a_ratio_above_one():

@@ -1,12 +1,15 @@
 import json
+import math
 
 import pytest
 
+from gilt import checks
+from gilt.lut import grid
 from gilt.lut.lookup import TableError
 from gilt.sizer import MAX_FINGERS, SizingError, size, size_switch
 from gilt.sizer import opcheck
 
-from synthetic_lut import finger_current, finger_gm_id, synthetic
+from synthetic_lut import finger_current, finger_gm, finger_gm_id, set_switch_conductance, synthetic
 
 
 @pytest.fixture(scope="module")
@@ -23,12 +26,13 @@ def nmos(fake, **kwargs):
 
 # HAND CALCULATION
 def test_width_and_fingers_against_hand_calculation(fake):
-    # At VGS = 0.4 V one 10 um finger carries finger_current(10, 10, 0.4, 0.6, 0) = 4.29 nA by the law,
-    # so 8 times that current at the same gm/ID is 8 fingers of 10 um, 80 um in all.
+    # At VGS = 0.4 V one 10 um finger carries 303 nA at 4.35 uS by the law, so 8 times that current at
+    # the same gm/ID is 8 fingers of 10 um, 80 um in all, with 34.8 uS of gm.
     sized = nmos(fake)
     assert (sized.finger_width, sized.fingers, sized.width) == (10.0, 8, 80.0)
     assert sized.vgs == pytest.approx(0.4, abs=1e-3)
-    assert sized.gm == pytest.approx(sized.gm_id * sized.ids)
+    assert sized.gm == pytest.approx(8 * finger_gm(10, 10, 0.4, 0.6, 0.0), rel=1e-4)
+    assert sized.gds == pytest.approx(8 * (0.05 * finger_current(10, 10, 0.4, 0.6, 0.0) + 1e-15), rel=1e-4)
 
 
 # LIMITS
@@ -51,6 +55,35 @@ def test_smallest_width_just_inside_and_just_outside(fake):
         nmos(fake, drain_current=0.49 * one)
 
 
+# Ten 10 um fingers carry the current at 10/(1 + error) fingers' worth, so rounding up to 10 moves the
+# density by the error. Past 5 % the sizer takes 19 fingers of 5 um, which round by only 0.25 %.
+@pytest.mark.parametrize("error, expected", [(0.0499, (10.0, 10)), (0.0501, (5.0, 19))])
+def test_widest_finger_is_kept_only_within_the_rounding_limit(fake, error, expected):
+    sized = nmos(fake, drain_current=10 / (1 + error) * finger_current(10, 10, 0.4, 0.6, 0.0))
+    assert (sized.finger_width, sized.fingers) == expected
+
+
+# Per-finger gds at VDS = 0 and the fingers that 100 kohm then needs: 1 um 34 (34 um in all),
+# 2 um 10 (20 um), 5 um 7 (35 um), 10 um 4 (40 um)
+SWITCH_GDS = {1.0: 0.3e-6, 2.0: 1.1e-6, 5.0: 1.5e-6, 10.0: 2.6e-6}
+
+
+@pytest.fixture(scope="module")
+def switch_table(tmp_path_factory):
+    return set_switch_conductance(synthetic(tmp_path_factory.mktemp("switch")), SWITCH_GDS)
+
+
+@pytest.mark.parametrize("widths, expected", [
+    ((1.0, 2.0, 5.0, 10.0), (2.0, 10)), ((10.0, 5.0, 2.0, 1.0), (2.0, 10)),
+    ((1.0, 5.0), (1.0, 34)), ((5.0, 1.0), (1.0, 34)),
+])
+def test_switch_takes_the_least_total_width_in_either_order(switch_table, monkeypatch, widths, expected):
+    monkeypatch.setattr(grid, "WIDTHS", widths)
+    sized = size_switch("s", "sg13_lv_nmos", 1e5, 0.35, length=10.0, corner="tt", temp=27, directory=switch_table)
+    assert (sized.finger_width, sized.fingers) == expected
+    assert sized.ron == pytest.approx(1 / (expected[1] * SWITCH_GDS[expected[0]]), rel=1e-6)
+
+
 def test_switch_beyond_the_finger_limit_fails(fake):
     # The synthetic table gives 1 fA/V of gds at VDS = 0, so no finger count reaches 100 kohm
     with pytest.raises(SizingError, match="more than 64 fingers"):
@@ -71,6 +104,40 @@ def rows_of(*errors):
 def test_bound_just_inside_and_just_outside():
     rows = opcheck.judge(rows_of(4.99, -4.99, 5.01, -5.01, float("nan")), {})
     assert [row["status"] for row in rows] == ["pass", "pass", "miss", "miss", "miss"]
+
+
+# SHARED JUDGING
+def judged(errors, misses=None, limit=5.0):
+    rows = checks.judge(rows_of(*errors), misses or {}, ("name", "quantity"), limit)
+    return [row["status"] for row in rows]
+
+
+def test_shared_limit_holds_at_the_limit_and_fails_just_past():
+    assert judged([5.0, -5.0, 5.0 + 1e-9, -5.0 - 1e-9]) == ["pass", "pass", "miss", "miss"]
+
+
+def test_nan_error_is_over_the_limit():
+    assert judged([float("nan")]) == ["miss"]
+    assert judged([float("nan")], {("m0", "gm"): "known"}) == ["listed"]
+    assert judged([float("nan")], limit=float("inf")) == ["miss"]
+
+
+@pytest.mark.parametrize("errors, name", [
+    ((float("nan"), -80.0), "m0"), ((-80.0, float("nan")), "m1"), ((2.0, float("nan"), 90.0), "m1"),
+])
+def test_nan_error_wins_the_worst_pick_in_either_order(errors, name):
+    assert checks.worst(rows_of(*errors))["gm"]["name"] == name
+
+
+@pytest.mark.parametrize("errors, name", [((3.0, -4.0), "m1"), ((-4.0, 3.0), "m0")])
+def test_worst_picks_the_larger_magnitude_in_either_order(errors, name):
+    assert checks.worst(rows_of(*errors))["gm"]["name"] == name
+
+
+def test_zero_simulated_value_gives_nan():
+    assert math.isnan(checks.error_pct(1.0, 0.0))
+    assert checks.error_pct(105.0, 100.0) == pytest.approx(5.0)
+    assert checks.error_pct(95.0, 100.0) == pytest.approx(-5.0)
 
 
 def test_garbled_case_file_fails(tmp_path):

@@ -225,9 +225,6 @@ def evaluate(design, point, load_pf=1.0):
     return out
 
 
-GOAL_MARGIN = 0.05        # V, the project goal on VDS - VDSsat
-
-
 def worst(results, key, highest=False):
     """The result with the least (or greatest) value of a figure, over corners and temperatures."""
     if not results:
@@ -235,8 +232,3 @@ def worst(results, key, highest=False):
     pick = max if highest else min
     return pick(results, key=lambda result: result[key])
 
-
-def flagged(results, limit=GOAL_MARGIN):
-    """(corner, temp, device, margin) for every margin below the goal."""
-    return [(result["corner"], result["temp"], name, value)
-            for result in results for name, value in result["margins"].items() if value < limit]

@@ -104,7 +104,9 @@ def measure(args):
     # CHOPPED GAIN
     if args.sine:
         t, vod = differential(args.sine, args)
-        periods = math.floor((t[-1] - start) * args.fsig + WHOLE_TOLERANCE)
+        # Count the periods with the window's own edge slack. A looser count picks a window that the
+        # record does not cover.
+        periods = math.floor((t[-1] + EDGE_SLACK * abs(t[-1]) - start) * args.fsig)
         if periods < 1:
             raise PostError(f"{args.sine} ends before one period of {args.fsig:g} Hz after settling")
         amplitude = sine_amplitude(t, vod, args.fsig, *whole_periods(start, periods, args.fsig))
