@@ -143,11 +143,33 @@ def parse(log):
 def listed_misses(path=MISSES):
     """Known misses of the settled state: (point, item) -> reason."""
     if not Path(path).is_file():
-        return {}
-    frame = pd.read_csv(path)
+        raise CheckError(f"the list of known misses {path} is missing")
+    try:
+        frame = pd.read_csv(path, dtype=str)
+    except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path} is garbled: {error}") from None
     if list(frame.columns) != ["point", "item", "reason"] or frame.isna().any().any():
         raise CheckError(f"{path} is garbled: it needs the columns point, item and reason, all filled")
+    points = {f"{corner} {temp}" for corner, temp in POINTS}
+    unknown = sorted(set(frame.point) - points)
+    if unknown:
+        raise CheckError(f"{path} names points that ampcheck does not run: {', '.join(unknown)}")
     return {(row.point, row["item"]): row.reason for _, row in frame.iterrows()}
+
+
+def drift(settled, solved):
+    """Largest difference of a checked node between the settled state and the .op solved from it."""
+    missing = [probe for probe in NODES.values() if probe not in settled or probe not in solved]
+    if missing:
+        raise CheckError(f"no value of {', '.join(missing)} to compare")
+    return max(abs(solved[probe] - settled[probe]) for probe in NODES.values())
+
+
+def supply_ua(solved):
+    """Supply current in uA; the bias source hangs on vdd, so -i(vdd) already holds it."""
+    if "i(vdd)" not in solved:
+        raise CheckError("the operating point printed no i(vdd)")
+    return -solved["i(vdd)"] * 1e6
 
 
 def run_point(corner, temp, netlist, design, out):
@@ -199,6 +221,8 @@ def judge(values, budget, design):
     rows = []
     for name, probe in NODES.items():
         expected = budget["vcm"] if name == "out" else budget[name]
+        if probe not in values:
+            raise CheckError(f"no value of {probe}")
         measured = values[probe]
         rows.append({"item": name, "kind": "node", "budget": expected, "simulated": measured,
                      "ok": abs(measured - expected) <= NODE_TOLERANCE})
@@ -210,43 +234,63 @@ def judge(values, budget, design):
     return rows
 
 
+def landing(settled, solved):
+    """The row of item `op`: the .op solved from the settled state must stay in that state."""
+    difference = drift(settled, solved)
+    return {"item": "op", "kind": "operating point", "budget": 0.0, "simulated": difference,
+            "ok": difference <= NODE_TOLERANCE}
+
+
+def verdict(table, misses):
+    """Mark the listed misses; return the printed lines and the number of failures.
+
+    A failing item that the list holds is printed with its reason and does not fail. A listed row under
+    which nothing fails is stale and fails, so the list cannot hide a state that has changed.
+    """
+    keys = [(row.point, row["item"]) for _, row in table.iterrows()]
+    table["listed"] = [key in misses for key in keys]
+    lines = [f"listed miss: {item} at {point}: {misses[(point, item)]}"
+             for (point, item), ok in zip(keys, table.ok) if not ok and (point, item) in misses]
+    failing = {key for key, ok in zip(keys, table.ok) if not ok}
+    stale = sorted(set(misses) - failing)
+    lines += [f"stale miss: {item} at {point} is listed but does not fail" for point, item in stale]
+    unlisted = table[(~table.ok) & (~table.listed)]
+    lines += [f"failed: {row['item']} at {row.point} ({row.kind}), simulated {row.simulated:.4f}, "
+              f"budget {row.budget:.4f}" for _, row in unlisted.iterrows()]
+    return lines, len(unlisted) + len(stale)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", default="build/netlist/chopamp.spice")
     parser.add_argument("--out", default="build/ampcheck")
+    parser.add_argument("--misses", default=str(MISSES))
     args = parser.parse_args(argv)
     design = design_from_record()
-    frames, op_misses = [], []
+    misses = listed_misses(args.misses)
+    frames = []
     for corner, temp in POINTS:
+        point = f"{corner} {temp}"
         settled, solved = run_point(corner, temp, args.netlist, design, args.out)
         budget = evaluate(design, Point(corner, temp))
-        frame = pd.DataFrame(judge(settled, budget, design))
-        frame.insert(0, "point", f"{corner} {temp}")
+        frame = pd.DataFrame(judge(settled, budget, design) + [landing(settled, solved)])
+        frame.insert(0, "point", point)
         frames.append(frame)
-        drift = max(abs(solved[probe] - settled[probe]) for probe in NODES.values())
-        landed = drift <= NODE_TOLERANCE
-        if not landed:
-            op_misses.append(f"{corner} {temp}")
-        print(f"{corner} {temp}: settled outputs {settled['v(outp)']:.3f}/{settled['v(outn)']:.3f} V; .op "
-              f"{'lands on it' if landed else 'lands elsewhere'} (largest node difference {drift * 1e3:.0f} mV, "
-              f"outputs {solved['v(outp)']:.3f} V), supply {-solved['i(vdd)'] * 1e6 + 0.045:.3f} uA")
-    table = pd.concat(frames)
-    misses = listed_misses()
-    table["listed"] = [(row.point, row["item"]) in misses for _, row in table.iterrows()]
-    for _, row in table[(~table.ok) & table.listed].iterrows():
-        print(f"listed miss: {row['item']} at {row.point}: {misses[(row.point, row['item'])]}")
-    failed = int(((~table.ok) & (~table.listed)).sum())
+        print(f"{point}: settled outputs {settled['v(outp)']:.4f}/{settled['v(outn)']:.4f} V, .op outputs "
+              f"{solved['v(outp)']:.4f}/{solved['v(outn)']:.4f} V, supply {supply_ua(solved):.3f} uA")
+    table = pd.concat(frames, ignore_index=True)
+    lines, failed = verdict(table, misses)
     with pd.option_context("display.width", 200, "display.max_rows", 300):
-        print(table.to_string(index=False, float_format=lambda value: f"{value:.3f}"))
+        print(table.to_string(index=False, float_format=lambda value: f"{value:.4f}"))
+    print("\n".join(lines))
+    Path(args.out).mkdir(parents=True, exist_ok=True)
     table.to_csv(Path(args.out) / "ampcheck.csv", index=False)
-    if op_misses:
-        print(f"listed miss: the .op solved from the settled state lands in another DC state at {', '.join(op_misses)}")
     if failed:
-        print(f"ampcheck FAILED: {failed} items off the design")
+        print(f"ampcheck FAILED: {failed} items off the design, or listed in {args.misses} without failing")
         return 1
     listed = int(((~table.ok) & table.listed).sum())
-    print(f"ampcheck: in the state settled from reset, every item but {listed} listed misses is within "
-          f"{NODE_TOLERANCE * 1e3:.0f} mV of the budget or saturated")
+    print(f"ampcheck: every item but {listed} listed misses lies within {NODE_TOLERANCE * 1e3:.0f} mV of the "
+          f"budget, is saturated, or keeps its state through .op")
     return 0
 
 
