@@ -58,8 +58,10 @@ def test_record_with_a_wrong_field_fails(tmp_path):
 
 
 # BUDGETS AGAINST SIMULATION (needs make lut and make netlist)
-@pytest.mark.xfail(strict=True, reason="listed miss: .noise at 1 kHz gives 78 to 87 nV/rtHz at tt, 27 C in our "
-                   "runs against 67 from the budget; what the budget leaves out is not found yet")
+@pytest.mark.xfail(strict=True, reason="listed miss: .noise at 1 kHz gives 78 nV/rtHz at tt, 27 C against 67 from "
+                   "the budget, which counts the summing-node current as 2qI of a table gate current; the hand "
+                   "calculation from the operating point (gilt.amp.noisecalc) finds 17 nV/rtHz from the pair's gate "
+                   "current and 36 from the pseudo-resistor, whose noise is 4.55 times 2qI")
 def test_noise_budget_against_noise_run(tmp_path):
     design = design_from_record()
     simulated = input_noise("tt", 27, NETLIST, design, tmp_path)["vn"] * 1e9

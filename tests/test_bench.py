@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from gilt import bench, spice
+from gilt.amp.check import instances, parse
 from gilt.bench.measure import MeasureError, at_frequency, passband, settle_time, smallest_margin
 from gilt.benchpost.loop import crossover, loop_gain
 
@@ -37,6 +38,19 @@ def test_garbled_sweep_fails():
         passband(f, gain)
 
 
+@pytest.mark.parametrize("peaks", [(100.0, 50.0), (50.0, 100.0)])
+def test_passband_takes_the_greater_of_two_maxima(peaks):
+    f = np.logspace(-1, 9, 1001)
+    first, second = peaks
+    # Two bands of unequal gain, 10 Hz to 1 kHz and 100 kHz to 10 MHz
+    band = passband(f, bandpass(f, first, 10.0, 1e3) + bandpass(f, second, 1e5, 1e7))
+    low, high = (10.0, 1e3) if first > second else (1e5, 1e7)
+    assert band["gain_db"] == pytest.approx(40.0, abs=0.2)
+    assert low < band["peak_hz"] < high
+    assert band["fhp_hz"] == pytest.approx(low, rel=0.05)
+    assert band["bw_hz"] == pytest.approx(high, rel=0.05)
+
+
 def test_value_outside_the_sweep_fails():
     with pytest.raises(MeasureError, match="outside"):
         at_frequency([1.0, 10.0], [1.0, 2.0], 20.0)
@@ -67,6 +81,109 @@ def test_record_that_never_settles_fails():
         settle_time(t, 0.35 + t * 100, 0.35, 1e-3, 0.0)
 
 
+@pytest.mark.parametrize("end", [0.9e-3, 1e-3])
+def test_record_that_ends_before_the_start_fails(end):
+    t = np.linspace(0, end, 101)
+    with pytest.raises(MeasureError, match="ends at"):
+        settle_time(t, np.full_like(t, 0.35), 0.35, 1e-3, 1e-3)
+
+
+def test_record_with_one_sample_after_the_start_settles_there():
+    t = np.array([0.0, 0.5e-3, 1e-3, 1.001e-3])
+    assert settle_time(t, np.full_like(t, 0.35), 0.35, 1e-3, 1e-3) == 0.0
+
+
+def test_garbled_record_fails():
+    t = np.linspace(0, 1e-3, 11)
+    v = np.full_like(t, 0.35)
+    v[4] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        settle_time(t, v, 0.35, 1e-3, 0.0)
+
+
+# THE END STATE OF THE START-UP
+DESIGNED = {"v(vcm)": 0.37, "v(outp)": 0.37, "v(outn)": 0.37, "v(xdut.sp)": 0.37, "v(xdut.sn)": 0.37}
+
+
+def test_designed_end_state_passes():
+    bench.designed_state(DESIGNED)
+
+
+@pytest.mark.parametrize("shift", [
+    {"v(outp)": 0.039, "v(outn)": 0.039},
+    {"v(outp)": -0.039, "v(outn)": -0.039},
+    {"v(outp)": 0.0195, "v(outn)": -0.0195},
+    {"v(outp)": -0.0195, "v(outn)": 0.0195},
+    {"v(xdut.sp)": 0.039, "v(xdut.sn)": 0.039},
+    {"v(xdut.sp)": -0.039, "v(xdut.sn)": -0.039},
+])
+def test_end_state_just_inside_each_limit_passes(shift):
+    bench.designed_state({name: value + shift.get(name, 0.0) for name, value in DESIGNED.items()})
+
+
+@pytest.mark.parametrize("shift, what", [
+    ({"v(outp)": 0.041, "v(outn)": 0.041}, "output common mode"),
+    ({"v(outp)": -0.041, "v(outn)": -0.041}, "output common mode"),
+    ({"v(outp)": 0.0205, "v(outn)": -0.0205}, "differential output"),
+    ({"v(outp)": -0.0205, "v(outn)": 0.0205}, "differential output"),
+    ({"v(xdut.sp)": 0.041, "v(xdut.sn)": 0.041}, "summing-node common mode"),
+    ({"v(xdut.sp)": -0.041, "v(xdut.sn)": -0.041}, "summing-node common mode"),
+])
+def test_end_state_just_past_each_limit_fails(shift, what):
+    with pytest.raises(bench.BenchError, match=what):
+        bench.designed_state({name: value + shift.get(name, 0.0) for name, value in DESIGNED.items()})
+
+
+@pytest.mark.parametrize("state", [
+    {name: value for name, value in DESIGNED.items() if name != "v(xdut.sn)"},
+    dict(DESIGNED, **{"v(vcm)": float("nan")}),
+    dict(DESIGNED, **{"v(outp)": "garbled"}),
+])
+def test_missing_or_garbled_end_state_fails(state):
+    with pytest.raises(bench.BenchError):
+        bench.designed_state(state)
+
+
+def startup_record(tmp_path, monkeypatch, end=bench.SETTLE, level=0.37, start=0.37, constants=(20e-6, 20e-6)):
+    """Run startup() on a synthetic record. The outputs and summing nodes ramp up with the supply to
+    vcm (0.37 V), jump to `start` at the release of reset and settle to `level` with the time constants
+    of outp and outn."""
+    time = np.linspace(0, end, 20001)
+    release = bench.RESET_END_US * 1e-6
+    ramp = 0.37 * np.minimum(time / 20e-6, 1.0)
+    outputs = [np.where(time < release, ramp, level + (start - level) * np.exp(-(time - release) / constant))
+               for constant in constants]
+    plot = {"time": time, "v(outp)": outputs[0], "v(outn)": outputs[1], "v(vcm)": ramp,
+            "v(xdut.sp)": outputs[0], "v(xdut.sn)": outputs[1]}
+    monkeypatch.setattr(bench, "stopping", lambda *arguments: (tmp_path, "no shunt"))
+    monkeypatch.setattr(bench, "raw", lambda folder, name: [plot])
+    context = bench.Context("tt", 27, 1.2, tmp_path / "header.spice", tmp_path / "chopamp.spice", tmp_path)
+    return bench.startup(context)
+
+
+def test_startup_of_the_designed_state_passes(tmp_path, monkeypatch):
+    figures, _ = startup_record(tmp_path, monkeypatch)
+    assert figures["startup_us"] < 1.0
+
+
+@pytest.mark.parametrize("constants", [(20e-6, 60e-6), (60e-6, 20e-6)])
+def test_startup_takes_the_slower_output(tmp_path, monkeypatch, constants):
+    # 0.1 V decaying with 60 us falls below 1 mV after 60 us ln(100) = 276.3 us
+    figures, _ = startup_record(tmp_path, monkeypatch, start=0.47, constants=constants)
+    assert figures["startup_us"] == pytest.approx(276.3, abs=1.0)
+
+
+def test_startup_that_falls_to_ground_fails(tmp_path, monkeypatch):
+    # The outputs settle within 150 us, but at ground: the second DC state
+    with pytest.raises(bench.BenchError, match="output common mode"):
+        startup_record(tmp_path, monkeypatch, level=0.0)
+
+
+def test_startup_record_that_ends_before_the_release_fails(tmp_path, monkeypatch):
+    with pytest.raises((bench.BenchError, MeasureError), match="ends at"):
+        startup_record(tmp_path, monkeypatch, end=0.9 * bench.RESET_END_US * 1e-6)
+
+
 def test_bench_refuses_a_value_that_is_not_a_number():
     with pytest.raises(bench.BenchError, match="not a number"):
         bench.report({"gain_db": [40.0, float("nan")]}, [])
@@ -78,6 +195,74 @@ def test_bench_outside_signoff_names_the_missing_variable(monkeypatch):
         bench.from_environment()
 
 
+def test_dc_input_is_refused_outside_the_chop_bench(capsys):
+    from gilt.bench.__main__ import main
+
+    with pytest.raises(SystemExit):
+        main(["op", "--corner", "tt", "--dc", "50e-6"])
+    assert "chop bench only" in capsys.readouterr().err
+
+
+# THE SETTLED-STATE CACHE
+def cached_settling(tmp_path, monkeypatch):
+    """settled() with the transient replaced by a counter; returns the context and the list of runs."""
+    runs = []
+
+    def settle(context, name, lines, tran, write, output, ladder):
+        runs.append(name)
+        return tmp_path, "no shunt"
+
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    monkeypatch.setattr(bench, "stopping", settle)
+    monkeypatch.setattr(bench, "nodeset", lambda raw: f".nodeset v(outp)={len(runs)}")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt temp=27\n.temp 27\n.param vdd=1.2\n")
+    netlist = tmp_path / "chopamp.spice"
+    netlist.write_text(".subckt chopamp vdd vss inp inn outp outn fbp fbn ibias clk rst vcm\n.ends chopamp\n")
+    return bench.Context("tt", 27, 1.2, header, netlist, tmp_path / "run"), runs
+
+
+def test_settled_state_is_reused_for_the_same_deck(tmp_path, monkeypatch):
+    context, runs = cached_settling(tmp_path, monkeypatch)
+    assert bench.settled(context, 0) == bench.settled(context, 0)
+    assert len(runs) == 1
+
+
+def test_settled_state_is_run_again_for_a_new_reset_timing(tmp_path, monkeypatch):
+    context, runs = cached_settling(tmp_path, monkeypatch)
+    first = bench.settled(context, 0)
+    monkeypatch.setattr(bench, "RESET_END_US", bench.RESET_END_US + 10)
+    assert bench.settled(context, 0) != first
+    assert len(runs) == 2
+
+
+def test_settled_state_is_run_again_for_a_new_netlist(tmp_path, monkeypatch):
+    context, runs = cached_settling(tmp_path, monkeypatch)
+    bench.settled(context, 0)
+    context.netlist.write_text(context.netlist.read_text().replace(".ends", "r1 vdd vss 1g\n.ends"))
+    bench.settled(context, 0)
+    assert len(runs) == 2
+
+
+# THE HIGH-PASS CORNER
+def test_sweep_without_a_lower_corner_fails():
+    f = np.logspace(-4, 6, 401)
+    band = passband(f, bandpass(f, low=1e-6))
+    with pytest.raises(bench.BenchError, match="high-pass corner"):
+        bench.highpass(band, f[0], "a")
+
+
+def test_ac_bench_fails_without_a_lower_corner(tmp_path, monkeypatch):
+    f = np.logspace(-4, 6, 401)
+    plot = {"frequency": f.astype(complex), "gain": bandpass(f, low=1e-6), "zin": np.array([9e6 + 0j])}
+    monkeypatch.setattr(bench, "settled", lambda context, clock: ".nodeset v(outp)=0.37 v(outn)=0.37")
+    monkeypatch.setattr(bench, "run", lambda context, name, lines, outputs=(): tmp_path)
+    monkeypatch.setattr(bench, "raw", lambda folder, name: [plot])
+    context = bench.Context("tt", 27, 1.2, tmp_path / "header.spice", tmp_path / "chopamp.spice", tmp_path)
+    with pytest.raises(bench.BenchError, match="high-pass corner"):
+        bench.ac(context)
+
+
 # THE DOUBLE INJECTION AGAINST A PLAIN OPEN-LOOP AC (needs make lut and make netlist)
 def test_phase_margin_against_open_loop_ac(tmp_path):
     context = bench.local("tt", 27, tmp_path)
@@ -87,7 +272,60 @@ def test_phase_margin_against_open_loop_ac(tmp_path):
     assert figures["ugf_hz"][0] == pytest.approx(plain.frequency, rel=0.05)
 
 
+def subcircuits(text):
+    """Every .subckt of a netlist: name -> (ports, element lines)."""
+    found, current = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            current = found[fields[1].lower()] = (fields[2:], [])
+        elif fields[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current[1].append(fields)
+    return found
+
+
+def on_supply(text, cell="chopamp", prefix="xdut.", nets=None):
+    """(ngspice instance, model) of every MOS below `cell` with its drain or source on the bench's vdd."""
+    found = subcircuits(text)
+    ports, elements = found[cell]
+    nets = nets or {port: port for port in ports}
+    devices = []
+    for fields in elements:
+        positional = [field for field in fields if "=" not in field]
+        name, model = positional[0].lower(), positional[-1].lower()
+        if model.startswith("sg13_") and model.endswith("mos"):
+            drain, source = (nets.get(node, prefix + node) for node in (positional[1], positional[3]))
+            if "vdd" in (drain, source):
+                devices.append((prefix + name, model))
+        elif model in found:
+            inner = dict(zip(found[model][0], (nets.get(node, prefix + node) for node in positional[1:-1])))
+            devices += on_supply(text, model, f"{prefix}{name}.", inner)
+    return devices
+
+
+def test_on_supply_follows_subcircuits():
+    text = (".subckt inv a y vdd vss\nXP y a vdd vdd sg13_lv_pmos w=1u l=1u\nXN y a vss vss sg13_lv_nmos w=1u l=1u\n"
+            ".ends inv\n.subckt chopamp vdd vss\nXI1 x z vdd vss inv\nXM1 vdd g s vss sg13_lv_nmos w=1u l=1u\n"
+            "XM2 d vdd vss vss sg13_lv_nmos w=1u l=1u\n.ends chopamp\n")
+    assert sorted(on_supply(text)) == [("xdut.xi1.xp", "sg13_lv_pmos"), ("xdut.xm1", "sg13_lv_nmos")]
+
+
 # BENCH FIGURES AGAINST HAND CALCULATIONS AT TT, 27 C (needs make lut and make netlist)
+def test_supply_current_against_the_device_currents(tmp_path):
+    context = bench.local("tt", 27, tmp_path)
+    figures, _ = bench.op(context)
+    values = parse(tmp_path / "op" / "op.log")
+    devices = on_supply(context.netlist.read_text())
+    assert len(devices) > 10
+    # KCL at vdd from the same .op: every drain current that leaves the supply, and the bias source
+    drawn = sum(abs(values[f"@n.{instance}.n{model}[ids]"]) for instance, model in devices) + bench.IBIAS
+    assert figures["idd_ua"] == pytest.approx(drawn * 1e6, abs=0.01)
+
+
 def test_figures_against_hand_calculations(tmp_path):
     from gilt.amp.budget import Point, capacitance, evaluate
     from gilt.netlist.chopamp import design_from_record
@@ -98,7 +336,6 @@ def test_figures_against_hand_calculations(tmp_path):
     cpair = planned["noise_gain"] * cin - cin - cfb
     context = bench.local("tt", 27, tmp_path)
     figures, _ = bench.ac(context)
-    operating, _ = bench.op(context)
     # Midband gain is Cin/Cfb, less a fraction of a dB for the finite loop gain and the high-pass corner
     assert figures["gain_db"][0] == pytest.approx(20 * math.log10(cin / cfb), abs=1.0)
     # Closed-loop bandwidth is beta times GBW, with GBW = gm1 / (2 pi Cc)
@@ -108,7 +345,6 @@ def test_figures_against_hand_calculations(tmp_path):
     low = 1 / (2 * math.pi * bench.ZIN_FREQUENCY * cin) / 1e6
     high = (1 / cin + 1 / (cpair + cfb)) / (2 * math.pi * bench.ZIN_FREQUENCY) / 1e6
     assert low < figures["zin_mohm"][0] < high
-    assert operating["idd_ua"] == pytest.approx(planned["idd_ua"], rel=0.10)
 
 
 # THE CHOPPED TRANSIENT STARTS FROM THE AMPLIFIER'S RESET (design review R28)
@@ -168,3 +404,65 @@ def test_chopped_gain_against_static_gain(tmp_path):
     # a dB (39.66 against 40.02 dB when written); a lost factor of 2 would show as 6 dB
     assert figures["gain_chop_db"] == pytest.approx(figures["gain_db"], abs=1.0)
     assert figures["gain_db"] == pytest.approx(40.0, abs=1.0)
+
+
+# THE CHOP BENCH AT A KNOWN INPUT, TT, 27 C (needs make lut and make netlist)
+def test_chop_offset_of_a_known_input(tmp_path):
+    figures, notes = bench.chop(bench.local("tt", 27, tmp_path), dc=50e-6)
+    # The nominal amplifier's own residual with the inputs shorted is -0.0001 uV (python -m gilt.bench
+    # chop --corner tt), so the bench must give back the 50 uV. Dividing by twice the gain gives 25 uV,
+    # by the gain in dB 124 uV.
+    assert "differential input 50 uV" in notes
+    assert figures["offset_uv"] == pytest.approx(50.0, abs=2.5)
+    assert figures["settle_uv"] == pytest.approx(50.0, abs=2.5)
+
+
+def with_pair_offset(netlist, path, offset):
+    """A copy of the netlist with a source in series with the gate of M1p, at 0 V until the release of
+    reset and at `offset` from 25 us later."""
+    lines, release = [], bench.RELEASE * 1e6
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().split("_")[0] == "XM1P":
+            gate = fields[2]
+            fields[2] = f"{gate}_offset"
+            lines.append(" ".join(fields))
+            if not any(line.startswith("VOS ") for line in lines):
+                lines.append(f"VOS {gate}_offset {gate} pwl(0 0 {release:g}u 0 {2 * release:g}u {offset:g})")
+        else:
+            lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_chop_ripple_of_a_known_pair_offset(tmp_path, monkeypatch):
+    from gilt.amp.budget import capacitance
+    from gilt.netlist.chopamp import design_from_record
+
+    design = design_from_record()
+    offset = 1e-3
+    nominal = bench.local("tt", 27, tmp_path / "nominal")
+    bench.op(nominal)
+    values = parse(nominal.folder / "op" / "op.log")
+    pair = [(instance, "n" + device.model) for device, instance in instances(design) if device.role == "input pair"]
+    assert len(pair) == 2
+    gm = sum(values[f"@n.{instance}.{model}[gm]"] for instance, model in pair) / 2
+    gbw = gm / (2 * math.pi * capacitance(design, "CCp"))
+
+    # The offset steps in after the release of reset. Present through the reset, it kicks the outputs
+    # by 0.3 V at the release, and the pseudo-resistors then store 43 % of it on the summing nodes. The
+    # source is 0 V at the operating point, so the nominal settled state is the right seed.
+    line = bench.settled(nominal, 0)
+    monkeypatch.setattr(bench, "settled", lambda context, clock: line)
+    context = bench.local("tt", 27, tmp_path / "offset",
+                          netlist=with_pair_offset(nominal.netlist, tmp_path / "chopamp.spice", offset))
+    figures, _ = bench.chop(context)
+
+    # The pair's offset, chopped at its drains, drives the Miller stage with a square current and gives
+    # a triangle of pi GBW Vos / fchop at the output (68 mVpp at 217 kHz). The nulling resistor's step at
+    # each clock edge and the loop's own feedback make it smaller: 51.9 mVpp when written. A factor of 2
+    # either way falls outside.
+    triangle = math.pi * gbw * offset / bench.CHOP * 1e3
+    assert 0.6 * triangle < figures["ripple_mvpp"] < triangle
+    # The chopper removes the offset itself: 0.008 uV when written
+    assert abs(figures["offset_uv"]) < 1.0

@@ -1,6 +1,7 @@
 """Testbenches of chopamp, run by signoff at every corner or locally: python -m gilt.bench NAME."""
 
 import hashlib
+import inspect
 import math
 import os
 import dataclasses
@@ -22,6 +23,9 @@ IBIAS = 45e-9
 INPUT_LEVEL = 0.35         # V, DC level of the inputs
 LOAD = "1p"
 ZIN_FREQUENCY = 1e4
+# Hz. The pseudo-resistors reach 1e13 ohm and more when cold, which puts the high-pass corner near
+# 0.1 Hz, so the sweep starts three decades lower.
+AC_START = 1e-4
 NOISE_FREQUENCY = 1e3
 PHASES = {"a": 0, "b": 1}  # clk held low, then high
 SETTLE = 5e-3
@@ -29,6 +33,7 @@ SETTLE = 5e-3
 # the same instants written as 0.0003 and 0.00031 s moved the settled state at fs, 0 C to another wrong
 # DC state (design review R16), which drew 1.685 uA
 RESET_END_US = 310
+FINAL_TOLERANCE = 0.04     # V, end of the start-up against vcm (the node limit of ampcheck)
 CHOP = 10e3
 CHOP_EDGE = 100e-9        # s; 10 ns and 50 ns edges stop mismatch samples on a time step at node ibias
 # Settings tried in order when a chopped run stops on a time step (design review R25): a shunt
@@ -131,6 +136,12 @@ def nominal(context, name):
     return dataclasses.replace(context, header=path)
 
 
+def attempt_deck(lines, tran, write, cshunt, divide):
+    """The whole deck of one attempt of `stopping`."""
+    options = ".options method=gear" + (f" cshunt={cshunt:g}" if cshunt else "")
+    return lines + [options] + control(tran(divide), write)
+
+
 def stopping(context, name, lines, tran, write, output, ladder):
     """Run a transient deck, and run it again with the next settings of `ladder` while it stops on a time step.
 
@@ -139,9 +150,8 @@ def stopping(context, name, lines, tran, write, output, ladder):
     """
     for attempt, (cshunt, divide) in enumerate(ladder, start=1):
         settings = f"cshunt={cshunt:g}, step divided by {divide}"
-        options = ".options method=gear" + (f" cshunt={cshunt:g}" if cshunt else "")
         try:
-            folder = run(context, f"{name}_{attempt}", lines + [options] + control(tran(divide), write), (output,))
+            folder = run(context, f"{name}_{attempt}", attempt_deck(lines, tran, write, cshunt, divide), (output,))
         except spice.SpiceError as error:
             stopped = error.log is not None and Path(error.log).is_file() and \
                 "Timestep too small" in Path(error.log).read_text(errors="replace")
@@ -151,6 +161,42 @@ def stopping(context, name, lines, tran, write, output, ladder):
         return folder, settings
 
 
+def settle_tran(divide):
+    return f"tran {1e-6 / divide:g} {SETTLE:g} uic"
+
+
+def expanded(lines):
+    """Deck lines with every .include and .lib file read in, one level deep, so that paths drop out."""
+    text = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() in (".include", ".lib") and len(fields) > 1:
+            path = Path(fields[1].strip("'\""))
+            if not path.is_file():
+                raise BenchError(f"the deck names {path}, which does not exist")
+            text += [" ".join([fields[0]] + fields[2:]), path.read_text(errors="replace")]
+        else:
+            text.append(line)
+    return text
+
+
+def settle_key(lines, ladder):
+    """Hash of everything that makes the settled state.
+
+    That is every attempt's deck with its files read in, the kit's ngspice files (.spiceinit, model
+    libraries, OSDI models) and the code that turns the transient into a .nodeset line.
+    """
+    digest = hashlib.sha1()
+    for cshunt, divide in ladder:
+        deck = attempt_deck(lines, settle_tran, "write settle.raw", cshunt, divide)
+        digest.update("\n".join(expanded(deck)).encode())
+    kit = spice.pdk_root() / spice.KIT / "libs.tech" / "ngspice"
+    for path in sorted(item for item in kit.rglob("*") if item.is_file()):
+        digest.update(str(path.relative_to(kit)).encode() + path.read_bytes())
+    digest.update(inspect.getsource(nodeset).encode())
+    return digest.hexdigest()[:16]
+
+
 def settled(context, clock):
     """A .nodeset line from a transient settled after reset, cached for the other benches of the point.
 
@@ -158,15 +204,14 @@ def settled(context, clock):
     whichever sample computes it. It only starts their own solution, which then moves to their own
     offsets.
     """
-    key = hashlib.sha1(f"{nominal_header(context)}{context.netlist.read_text()}{clock}".encode()).hexdigest()[:16]
-    cache = ROOT / "build" / "settle" / f"{key}.nodeset"
-    if cache.is_file():
-        return cache.read_text()
     deck = preamble(nominal(context, f"settle_{clock}_header.spice"), f"gilt chopamp settling from reset, clk at {clock}") + \
         supplies(context, ramp=True, clock=clock)
     # The first try adds no shunt capacitance; the ladder follows for runs that stop on a time step
-    folder, _ = stopping(context, f"settle_{clock}", deck, lambda divide: f"tran {1e-6 / divide:g} {SETTLE:g} uic",
-                         "write settle.raw", "settle.raw", ((0, 1),) + LADDER)
+    ladder = ((0, 1),) + LADDER
+    cache = ROOT / "build" / "settle" / f"{settle_key(deck, ladder)}.nodeset"
+    if cache.is_file():
+        return cache.read_text()
+    folder, _ = stopping(context, f"settle_{clock}", deck, settle_tran, "write settle.raw", "settle.raw", ladder)
     line = nodeset(folder / "settle.raw")
     cache.parent.mkdir(parents=True, exist_ok=True)
     temporary = cache.with_suffix(f".{os.getpid()}")
@@ -190,7 +235,7 @@ def op(context):
     probes = [f"print {probe}" for probe in NODES.values()] + ["print v(xdut.sn) i(vdd)"]
     for device, instance in instances(design):
         model = "n" + device.model
-        probes += [f"print @n.{instance}.{model}[vds]", f"print @n.{instance}.{model}[vdss]"]
+        probes += [f"print @n.{instance}.{model}[{quantity}]" for quantity in ("vds", "vdss", "ids", "gm")]
     folder = run(context, "op", lines + control("op", *probes))
     values = parse(folder / "op.log")
     needed = list(NODES.values()) + ["v(xdut.sn)", "i(vdd)"]
@@ -199,10 +244,19 @@ def op(context):
         raise BenchError(f"{folder / 'op.log'} printed no {', '.join(missing)}")
     margins = margins_of(values, design)
     device, margin = smallest_margin(margins)
-    return {"idd_ua": -values["i(vdd)"] * 1e6 + IBIAS * 1e6,
+    # The bias source hangs from vdd, so i(vdd) already holds its 45 nA
+    return {"idd_ua": -values["i(vdd)"] * 1e6,
             "margin_mv": margin * 1e3,
             "vsum_mv": ((values["v(xdut.sp)"] + values["v(xdut.sn)"]) / 2 - values["v(vcm)"]) * 1e3}, \
         [f"smallest margin on {device}"]
+
+
+def highpass(band, start, phase):
+    """The passband, failing when it has no lower -3 dB point in the sweep."""
+    if not math.isfinite(band["fhp_hz"]):
+        raise BenchError(f"phase {phase}: the gain stays within 3 dB of its peak down to {start:g} Hz, "
+                         f"so the high-pass corner is not found")
+    return band
 
 
 def ac(context):
@@ -211,15 +265,11 @@ def ac(context):
         lines = preamble(context, f"gilt chopamp closed-loop ac, phase {phase}") + \
             supplies(context, clock=clock, inputs=False) + differential_input(context, clock)
         folder = run(context, f"ac_{phase}", lines + control(
-            "ac dec 40 1 1e6", "let gain = v(outp) - v(outn)", "write ac.raw frequency gain"), ("ac.raw",))
+            f"ac dec 40 {AC_START:g} 1e6", "let gain = v(outp) - v(outn)", "write ac.raw frequency gain"), ("ac.raw",))
         plot = raw(folder, "ac.raw")[0]
-        band = passband(plot["frequency"].real, plot["gain"])
-        figures.setdefault("gain_db", []).append(band["gain_db"])
-        figures.setdefault("bw_hz", []).append(band["bw_hz"])
-        if math.isnan(band["fhp_hz"]):
-            notes.append(f"phase {phase}: the gain stays within 3 dB of its peak down to 1 Hz")
-        else:
-            figures.setdefault("fhp_hz", []).append(band["fhp_hz"])
+        band = highpass(passband(plot["frequency"].real, plot["gain"]), plot["frequency"].real[0], phase)
+        for name in ("gain_db", "bw_hz", "fhp_hz"):
+            figures.setdefault(name, []).append(band[name])
         # One input driven, the other held at its DC level
         lines = preamble(context, f"gilt chopamp input impedance, phase {phase}") + \
             supplies(context, clock=clock, inputs=False) + \
@@ -273,8 +323,10 @@ def loop(context):
                 if injection == "voltage":
                     body += [f"let ratio = -({vy}) / ({vx})"]
                 else:
-                    # The injected current splits between the feedback pin and the output side
-                    body += [f"let ratio = -({iy}) / ({ix})"]
+                    # The injected current splits between the feedback pin (ix) and the output side. i(vx)
+                    # flows from the pin towards the output, away from the injection point, so the
+                    # return current -i(vx) gives Ti = i(vx) / ix
+                    body += [f"let ratio = ({iy}) / ({ix})"]
                 body += ["write loop.raw frequency ratio"]
                 folder = run(context, f"loop_{mode}_{injection}_{phase}", lines + control(*body), ("loop.raw",))
                 plot = raw(folder, "loop.raw")[0]
@@ -293,20 +345,45 @@ def loop(context):
     return figures, notes
 
 
+def designed_state(state):
+    """Fail unless the end of a start-up is the designed state: outputs and summing nodes at vcm.
+
+    `state` maps v(vcm), v(outp), v(outn), v(xdut.sp) and v(xdut.sn) to their values at the end. The
+    second DC state, with the outputs at ground, settles as quietly as the designed one.
+    """
+    try:
+        vcm, outp, outn, sump, sumn = (float(state[name]) for name in
+                                       ("v(vcm)", "v(outp)", "v(outn)", "v(xdut.sp)", "v(xdut.sn)"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the start-up record gives no end state: {error}") from None
+    checks = (("output common mode against vcm", (outp + outn) / 2 - vcm),
+              ("differential output", outp - outn),
+              ("summing-node common mode against vcm", (sump + sumn) / 2 - vcm))
+    for what, value in checks:
+        if not abs(value) <= FINAL_TOLERANCE:
+            raise BenchError(f"the start-up ends outside the designed state: {what} is {value * 1e3:.1f} mV, "
+                             f"beyond {FINAL_TOLERANCE * 1e3:g} mV")
+
+
 def startup(context):
     """Time from the release of reset until both outputs stay within 1 mV of their final values."""
     lines = preamble(context, "gilt chopamp start-up from a dead supply") + supplies(context, ramp=True)
     # The same deck as the settling transient, with the same ladder when it stops on a time step
-    folder, settings = stopping(context, "startup", lines, lambda divide: f"tran {1e-6 / divide:g} {SETTLE:g} uic",
-                                "write startup.raw time v(outp) v(outn)", "startup.raw", ((0, 1),) + LADDER)
+    folder, settings = stopping(context, "startup", lines, settle_tran,
+                                "write startup.raw time v(outp) v(outn) v(vcm) v(xdut.sp) v(xdut.sn)",
+                                "startup.raw", ((0, 1),) + LADDER)
     plot = raw(folder, "startup.raw")[0]
     time = plot["time"].real
+    if time[-1] < SETTLE * (1 - 1e-6):
+        raise BenchError(f"the start-up record ends at {time[-1] * 1e6:.1f} us, short of {SETTLE * 1e6:g} us")
     release = RESET_END_US * 1e-6
     tail = time >= time[-1] - 0.5e-3
+    final = {name: float(np.mean(plot[name].real[tail]))
+             for name in ("v(outp)", "v(outn)", "v(vcm)", "v(xdut.sp)", "v(xdut.sn)")}
+    designed_state(final)
     worst = 0.0
     for name in ("v(outp)", "v(outn)"):
-        value = plot[name].real
-        worst = max(worst, settle_time(time, value, float(np.mean(value[tail])), 1e-3, release))
+        worst = max(worst, settle_time(time, plot[name].real, final[name], 1e-3, release))
     return {"startup_us": worst * 1e6}, [f"completed with {settings}"]
 
 
@@ -371,18 +448,23 @@ def static_gain(context):
     return float(np.max(np.abs(raw(folder, "gain.raw")[0]["gain"])))
 
 
-def chop(context, reset=True):
-    """Residual offset, its settling and the ripple of the chopped amplifier with the inputs shorted."""
+def chop(context, reset=True, dc=0.0):
+    """Residual offset, its settling and the ripple of the chopped amplifier.
+
+    The inputs are shorted unless `dc` gives a differential DC input in V, split evenly about their level.
+    """
     periods = CHOP_SETTLE + 2 * CHOP_AVERAGE
-    time, output, settings = chopped(context, [f"vinp inp 0 {INPUT_LEVEL}", f"vinn inn 0 {INPUT_LEVEL}"],
-                                     "chop", periods / CHOP, reset=reset)
+    source = [f"vinp inp 0 {INPUT_LEVEL + dc / 2:.9g}", f"vinn inn 0 {INPUT_LEVEL - dc / 2:.9g}"]
+    time, output, settings = chopped(context, source, "chop", periods / CHOP, reset=reset)
     gain = static_gain(context)
     average = whole_periods(CHOP_SETTLE / CHOP, CHOP_AVERAGE, CHOP)
     later = whole_periods((CHOP_SETTLE + CHOP_AVERAGE) / CHOP, CHOP_AVERAGE, CHOP)
+    notes = [f"static gain {20 * math.log10(gain):.3f} dB", f"completed with {settings}"]
+    if dc:
+        notes.insert(0, f"differential input {dc * 1e6:g} uV")
     return {"offset_uv": window_average(time, output, *average) / gain * 1e6,
             "settle_uv": window_average(time, output, *later) / gain * 1e6,
-            "ripple_mvpp": peak_to_peak(time, output, *average) * 1e3}, \
-        [f"static gain {20 * math.log10(gain):.3f} dB", f"completed with {settings}"]
+            "ripple_mvpp": peak_to_peak(time, output, *average) * 1e3}, notes
 
 
 def chop_gain(context):

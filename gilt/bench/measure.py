@@ -67,6 +67,10 @@ def settle_time(time, value, final, tolerance, start):
     v = np.asarray(value, dtype=float)
     if t.shape != v.shape or len(t) < 2:
         raise MeasureError("the record needs at least two samples of time and value")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v)) and math.isfinite(final)):
+        raise MeasureError("the record holds a value that is not finite")
+    if not t[-1] > start:
+        raise MeasureError(f"the record ends at {t[-1]:g} s, not after the start at {start:g} s")
     outside = np.flatnonzero((np.abs(v - final) > tolerance) & (t >= start))
     if len(outside) and outside[-1] == len(t) - 1:
         raise MeasureError(f"the value is still {abs(v[-1] - final):.3g} away from its final value at the end")
