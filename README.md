@@ -7,25 +7,22 @@ of a battery-free UHF sensor tag. Today it sizes the whole amplifier and writes 
 first central cells, the ABBA input pair `inpair` and the chopper `chopper`, and takes them through
 sign-off.
 
-## Set-up
+## Set-up and running
 
-On a fresh machine, from the repository root:
+On a fresh clone, from the repository root, two commands do everything. The first of them to run creates
+`.venv` and installs gilt into it with its packages from PyPI (numpy, scipy, pandas, matplotlib, pillow,
+klayout and pytest). None is replaced.
 
-    python3 -m venv .venv
-    .venv/bin/pip install -e '.[test]'
+The tests, which build the lookup tables and the netlists they need:
 
-The packages come from PyPI (numpy, scipy, pandas, matplotlib, pillow, klayout and pytest). None is replaced.
+    make test
 
-## Running
-
-The main job builds the lookup tables and cross-checks them, builds every layout and schematic, and runs
-sign-off:
+The main job, which builds the lookup tables and cross-checks them, sizes the amplifier, builds every
+layout and schematic, checks the amplifier's operating point and runs sign-off:
 
     make all
 
-The tests:
-
-    make test
+pytest prints every listed miss (a strict xfail) with its reason.
 
 ## Tools
 
