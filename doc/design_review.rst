@@ -6,8 +6,10 @@ run that covers it. Rows R1 to R12 come from the review of the plan before any d
 come from a second reading of the plan and the specification, in which nothing was simulated. Rows R16 to
 R19 were found while taking the first sized netlist to its operating point, and rows R20 to R27 by a fresh
 review of the first design's departures from the plan, which simulated every case but R24 on the netlist. Rows R28
-and R29 were found while building the chop bench. A row whose
-part is not built yet names the stage that will cover it, and its rule is kept in the row until then.
+and R29 were found while building the chop bench. Rows R30 to R41 come from a line-by-line reading of the
+benches and checks against the project's rules, with probes on the netlist; the sign error of R35 and the
+period count of R40 were found while writing the tests for them. A row whose part is not built yet names
+the stage that will cover it, and its rule is kept in the row until then.
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +255,113 @@ part is not built yet names the stage that will cover it, and its rule is kept i
        9 samples. The cost is headroom at ss, 100 °C (18.2 mV on paper, against 40.4 mV).
      - the ``chop`` bench and the offset row on the schematic; the mismatch-group runs in the amplifier
        notes (Residual offset)
+   * - R30
+     - The op bench and ampcheck added the 45 nA bias to ``-i(vdd)``, which already holds it because the
+       benches feed ``ibias`` from ``vdd``: 1.448 uA reported against 1.403 uA drawn at tt, 27 °C. The test
+       against the budget allowed 10 %, so it could not see 45 nA.
+     - medium
+     - fixed: counted once in both.
+     - ``tests/test_bench.py`` holds ``idd_ua`` to the sum of the drain currents of every device on ``vdd``
+       plus the bias, from the same ``.op``, within 10 nA (1.40291 against 1.40230 uA at tt, 27 °C);
+       ``tests/test_ampcheck.py``
+   * - R31
+     - ``settle_time`` returned 0 for a record with no sample after the start, and a short passing time for an
+       output that falls to ground and stays there. The start-up bench took the mean of the last 0.5 ms as
+       the final value, so it timed a dead amplifier as settled.
+     - medium
+     - fixed: a record that ends before the release of reset, or holds a value that is not finite, fails;
+       the start-up bench fails unless the last 0.5 ms lies within 40 mV of the designed state (output and
+       summing-node common mode at ``vcm``, differential output at zero).
+     - ``tests/test_bench.py`` (limits at ±39 and ±41 mV, a record at ground, a record ending before the
+       release); ``tests/test_bench_hand.py`` holds ``startup_us`` to ngspice's own ``meas`` within 1.5 us
+       (156.5 against 156.2 us at tt, 27 °C). At ff, 100 °C the bench now fails on the runaway of R19.
+   * - R32
+     - ``offset_uv``, ``settle_uv`` and ``ripple_mvpp`` of the chop bench were compared with nothing at a
+       design point, so a division by twice the gain, or by the gain in dB, passed every test.
+     - medium
+     - fixed: the chop bench takes a differential DC input, and a test applies 50 uV to the nominal amplifier.
+       A second test plants a 1 mV source at one pair gate after the release of reset and holds the ripple
+       to π·GBW·Vos/fchop with GBW = gm1/(2π·Cc) from the ``.op``.
+     - ``tests/test_bench.py``: 49.745 uV for 50 uV (within 2.5 uV); 51.9 mVpp against 68.1 mVpp (within
+       0.6 to 1.0 of the formula, which ignores the loop's own correction). A planted division by twice the
+       gain gave 24.9 uV, by the gain in dB 124.6 uV; both were caught.
+   * - R33
+     - The noise row's figure was compared with nothing: the only comparison was a strict xfail of the sizing
+       budget against a different deck.
+     - high
+     - fixed: ``gilt.amp.noisecalc`` sums the noise of every differential device from the ``.op``'s gm, sid
+       and sfl, the input chopper's 4kTR and the noise of every current into the summing nodes, referred to
+       the input through (Cin + Cfb + Cpair)/Cin.
+     - ``tests/test_noisecalc.py``: 77.59 by hand against 77.84 nV/rtHz from the noise bench at tt, 27 °C,
+       phase a (within 3 %). The summing node gives 40.2 nV/rtHz of it, 17.4 from the pair's gate current and
+       36.2 from the pseudo-resistor, whose noise is 4.55 times 2qI of its net current because it carries
+       2.46 times that current forward and back. The budget's 67 nV/rtHz stays a listed miss in
+       ``tests/test_amp.py``.
+   * - R34
+     - ``zin_mohm`` was held to a window of 1.06 to 11 MΩ, which takes half or twice the true figure.
+     - low
+     - fixed: compared with a second simulation, a 0.1 mV, 10 kHz sine in ``.tran`` with the current through
+       a sense source in series with ``inp``.
+     - ``tests/test_bench_hand.py``: 9.0008 against 9.0007 MΩ at tt, 27 °C, phase a (within 2 %)
+   * - R35
+     - ``cm_pm_deg``, ``vsum_mv``, ``fhp_hz`` and ``startup_us`` had no second calculation. Adding one for
+       ``cm_pm_deg`` showed that the loop bench took the current-injection ratio with the wrong sign (the
+       return current is −i(vx)): the common-mode loop gain was still 0.87 at 1 MHz and the bench gave 80.4°
+       at 10.9 kHz where a loaded open-loop ``.ac`` gives 74.6° at 11.7 kHz. The differential figure was
+       84.7° against 83.7°. Every margin that signoff judged before this fix came from the wrong sign.
+     - high
+     - fixed: the sign is turned, and each figure has a second calculation.
+     - ``tests/test_bench_hand.py`` at tt, 27 °C: the common-mode margin against a loaded open-loop ``.ac``
+       within 1.5°; ``vsum_mv`` (−20.90 mV) against the output common mode less the drop across the
+       pseudo-resistors within 0.02 mV; ``fhp_hz`` (123.6 Hz) against 1/(2π·R·Cfb) from the element's
+       conductance in the ``.op`` within 3 %; ``startup_us`` as in R31
+   * - R36
+     - ``make ampcheck`` exited 0 when the ``.op`` solved from the settled state landed in the second DC state
+       (ss, 0 °C, outputs at 29 uV) and printed "listed miss" for a case that no list held.
+     - medium
+     - fixed: each point has an item ``op`` that fails when the ``.op`` moves a checked node by more than
+       40 mV from the settled state, unless ``tests/cases/ampcheck_misses.csv`` lists it. A listed row under
+       which nothing fails is stale and fails too. A missing or garbled list fails.
+     - ``tests/test_ampcheck.py`` (each limit just inside and just past, the largest drift in both orders, a
+       missing node, garbled and missing lists); ``make ampcheck`` lists ``op`` at ss, 0 °C and ff, 100 °C
+   * - R37
+     - The settled-state cache in ``build/settle`` was keyed on the header, the netlist and the clock, not
+       on the deck, so a changed reset timing reused an old state.
+     - medium
+     - fixed: the key hashes every attempt's whole deck with its included files read in, the kit's ngspice
+       files and the code that writes the ``.nodeset`` line.
+     - ``tests/test_bench.py`` (a changed ``RESET_END_US`` settles again)
+   * - R38
+     - A missing ``fhp_hz`` became a note, so the AC bench passed without the figure it exists to make.
+     - low
+     - fixed: the sweep starts at 0.1 mHz and the bench fails when the gain has no lower −3 dB point.
+     - ``tests/test_bench.py``
+   * - R39
+     - pytest printed only "2 xfailed", so the reasons of the listed misses never reached the CI log. Several
+       rows of ``signoff/pending`` were false, and the unbuilt parts of the specification (router, layout of
+       ``chopamp``, capacitor arrays, shield, LEF, benches after extraction) and the listed misses of
+       ``make lutcheck`` and ``make ampcheck`` had no row.
+     - medium
+     - fixed: ``make test`` runs pytest with ``-rxX``; every pending row is rewritten from the CI run, and each
+       unbuilt part and each kind of listed miss has a row of our own.
+     - ``signoff/pending``, printed by ``.ci/run``
+   * - R40
+     - Tests that could not fail: the sizer's gm against gm/ID times ID, the EKV formula evaluated in the
+       test, a NamedTuple against its own fields. Limits without a case just past them: the sizer's 5 %
+       rounding, ``size_switch``'s least width, the NaN rule of the cross-checks, the peak pick, the
+       whole-period tolerance and the MOS rule checks. ``flagged()`` re-judged the headroom goal, and a
+       layout test re-checked connectivity that LVS checks. One new case showed that the chopped gain's
+       period count used a looser slack than the window it then read, so a record just short of k periods
+       failed instead of being measured over k − 1.
+     - low
+     - fixed: each test asserts a value that the product computes, each limit has a case on both sides,
+       the two re-checks are removed, and the period count uses the window's slack.
+     - ``tests/test_sizer.py``, ``tests/test_lut.py``, ``tests/test_benchpost.py``, ``tests/test_bench.py``,
+       ``tests/test_layout.py``
+   * - R41
+     - On a fresh clone ``make test`` failed because ``.venv`` did not exist, and README's set-up took four
+       commands.
+     - low
+     - fixed: ``make all`` and ``make test`` create and fill ``.venv`` on first use, and ``.ci/run`` calls
+       exactly these two commands.
+     - ``.ci/run`` on a clean clone
