@@ -26,18 +26,22 @@ the stage that will cover it, and its rule is kept in the row until then.
      - high
      - ``vcm`` near 0.35 V from a replica of pair and tail. The sizing code sums VDSsat plus 50 mV for every
        device of the stack at every corner and temperature.
-     - ``make sizes`` sums every margin at all 15 points (smallest 40.4 mV on paper, ss, 100 °C), and
-       ``tests/test_amp.py`` holds the table margins to the settled netlist within 30 mV at tt, 27 °C. The
-       same test at ff, 100 °C is a listed miss. The goal ``op.margin_mv`` waits for the op bench.
+     - ``make sizes`` sums every margin at all 15 points (18.2 mV at worst on paper, MNCp at ss, 100 °C, in
+       the CI run of commit 7f15962), and ``tests/test_amp.py`` holds the table margins to the settled netlist within 30 mV at
+       tt, 27 °C. The same test at ff, 100 °C is a listed miss. The op bench's ``margin_mv`` is judged by
+       the headroom goal at all 15 points: 10.1 to 62.4 mV in the designed state and −183 to −210 mV in
+       the second DC state in the CI run of commit 7f15962 (``signoff/pending``).
    * - R2
      - With the chopper static, ``CHp`` does nothing, so the PMOS sources' 1/f noise counts in full and the
        total reaches 164 to 241 nV/rtHz against 100.
      - high
      - Noise budget per device from ``sid`` and ``sfl``. PMOS sources are series stacks, L of 40 um or more
        and over 200 um² each, with 400 nA a side in the pair.
-     - The budget is computed per device (83.3 nV/rtHz on paper at ss, 100 °C). The PMOS sources are 9
-       units of 2 um by 60 um (1080 um² a side). The comparison with ``.noise`` in ``tests/test_amp.py`` is a
-       listed miss (78 to 87 nV/rtHz against 67 at tt, 27 °C). The row ``noise_1k`` waits for the bench.
+     - The budget is computed per device (83.1 nV/rtHz on paper at ss, 100 °C, the CI run of commit 7f15962). The PMOS sources
+       are 9 units of 2 um by 60 um (1080 um² a side). The comparison of the budget with ``.noise`` in
+       ``tests/test_amp.py`` is a listed miss (78 nV/rtHz against 67 at tt, 27 °C, see R33). The noise bench
+       gives 66 to 122 nV/rtHz at 0 and 27 °C and 134 to 315 nV/rtHz at 100 °C in the designed state
+       (the CI run of commit 7f15962), so the row ``noise_1k`` is pending.
    * - R3
      - The pseudo-resistor spans 1e13 Ω cold to 7e9 Ω hot while the pair's gate leakage flows through it.
        Hot, the static high-pass corner rises to kHz. Cold, the summing node drops by 0.2 to 0.4 V.
@@ -45,26 +49,32 @@ the stage that will cover it, and its rule is kept in the row until then.
      - Pair device and element chosen together by a recorded study (leakage-tracking gate-biased element or
        a thick-oxide pair). Gain taken at the peak of the response. Tables record gate current.
      - The study in the amplifier notes (``make study``) chose the thin-oxide pair with per-side
-       leakage-tracking pseudo-resistors. The netlist misses the corner at tt, 100 °C (see R18).
-       ``op.vsum_mv`` and ``ac.fhp_hz`` wait for the benches.
+       leakage-tracking pseudo-resistors. The netlist misses the corner at 100 °C (see R18): ``ac.fhp_hz``
+       is 14 to 791 Hz at 0 and 27 °C and 1.0 to 4.0 kHz at 100 °C, and ``op.vsum_mv`` lies between −102 and
+       +37 mV in the designed state (the CI run of commit 7f15962). Both figures are held to a second calculation (R35).
    * - R4
      - The feedback take-off lay inside the flat cell, so no bench could break the loop of the extracted
        netlist for the phase-margin row or the ``miller_removed`` fault.
      - high
      - Feedback pins ``fbp`` and ``fbn`` joined to the outputs by every bench but the loop bench.
-     - The netlist has the ports (``design/chopamp.spice``). The loop bench is open.
+     - The netlist has the ports (``design/chopamp.spice``), and the loop bench injects at them on the
+       schematic. The extracted netlist does not exist yet (``gilt:layout:chopamp``).
    * - R5
      - Starting the chop bench from the static phase-A point stores the pair's offset on the summing nodes,
        where it leaks away over seconds, so a 3 ms window sees an auto-zeroed amplifier.
      - medium
      - The bench forces the summing nodes equal at the operating point and prints a second window as
        ``settle_uv``.
-     - open: testbenches (one Monte Carlo sample from both starts, compared in a test)
+     - The chop bench starts from the amplifier's own reset instead (R28) and prints ``settle_uv``. The two
+       starts were compared for seeds 1 and 2 at tt, 27 °C in runs outside CI (``chop`` and ``chop_phase_a``, offsets
+       within 1 uV, doc/benches.md). No test compares them, because each pair of runs costs about 70 s.
    * - R6
      - The ripple estimate Vos·2π·GBW/(4·fchop) is half the true π·GBW·Vos/fchop peak to peak.
      - medium
      - Budget uses π·GBW·Vos/fchop and bounds GBW to 150 to 250 kHz.
-     - open: testbenches, goal ``chop.ripple_mvpp`` (listed in ``signoff/pending``)
+     - the budget's ripple column (``make sizes``); the chop bench's ``ripple_mvpp``, goal listed in
+       ``signoff/pending`` (R15); ``tests/test_bench.py`` holds the ripple of a planted 1 mV pair offset to
+       the formula (R32)
    * - R7
      - A 20 s chopped transient of the transistor netlist takes 9 to 15 hours, past both the run limit and
        CI's 60 minutes.
@@ -77,7 +87,9 @@ the stage that will cover it, and its rule is kept in the row until then.
      - high
      - CI prints each step's minutes, the MIM unit is chosen for extraction time, and Monte Carlo length and
        fault builds are shortened first.
-     - step timer in ``.ci/run`` (built with the first cells)
+     - ``.ci/run`` prints the minutes of every step from the step lines that make prints (35.4 minutes in
+       all on eight cores in the CI run of commit 7f15962, 21.8 of them in signoff). The two-core column of
+       README.md is an estimate, not a measurement.
    * - R9
      - One 5 um reference width misses narrow-width effects of −30 % to +46 % in ID/W, and the pair, the
        PMOS sources and a hot cascode lie outside the planned grid.
@@ -85,28 +97,33 @@ the stage that will cover it, and its rule is kept in the row until then.
      - Finger widths of 1, 2, 5 and 10 um as table axes, L to 10 um plus series stacks to 60 um, VSB to
        1.0 V, and a named error off the grid.
      - The tables have these axes and raise ``OffGridError`` off the grid (``tests/test_lut.py``), and
-       ``make lutcheck`` holds them to ngspice within 5 % at all 15 points. The sizer's check is still open
-       (``gilt:sizer:opcheck``). The layout generators refuse widths below the kit minimum and off the
-       5 nm grid (``tests/test_layout.py``).
+       ``make lutcheck`` holds them to ngspice within 5 % at all 15 points. ``make opcheck`` holds 81 sized
+       devices to single-device ``.op`` runs in 146 comparisons, none over 5 % (worst gm −1.21 %, the CI run of commit 7f15962).
+       The layout generators refuse widths below the kit minimum and off the 5 nm grid, with a case one
+       grid step past each rule (``tests/test_layout.py``).
    * - R10
      - From a dead supply the summing nodes charge only through the pseudo-resistors, taking 0.14 s at tt and
        up to 9.6 s at ss, 0 °C.
      - medium
      - ``rst`` closes T-switches from the summing nodes to ``vcm``. Their middle node stays on ``vcm`` while
        open.
-     - The T-switches are in the netlist. The startup bench is open (goal ``startup.startup_us`` in
-       ``signoff/pending``).
+     - The T-switches are in the netlist. The startup bench gives 112 to 229 us at 0 and 27 °C, but 1270 to
+       2804 us at 100 °C and no value at ff, 100 °C (the CI run of commit 7f15962); the goal ``startup_time`` is in
+       ``signoff/pending``.
    * - R11
      - A second-stage pole above 3·GBW cannot be met at 150 nA and 1.15 pF, and is not needed because the
        loop crosses over at 2 to 4 kHz.
      - low
      - Non-dominant poles above three times the loop crossover.
-     - open: loop bench, ``loop.pm_deg`` and ``loop.cm_pm_deg``
+     - the loop bench: the differential loop crosses over at 1.7 to 2.2 kHz in the designed state at 0 and
+       27 °C, and at 1.9 to 4.2 kHz at 100 °C (the CI run of commit 7f15962)
    * - R12
      - The paper's 1.06 MΩ is one input's impedance, while the differential figure is about 2.1 MΩ.
      - low
      - ``zin_mohm`` is one input's impedance to AC ground with the other input held.
-     - open: AC bench, compared with 1/(2π·10 kHz·Cin)
+     - the AC bench prints one input's impedance, 5.4 to 29.0 MΩ at 14 points (the CI run of commit
+       7f15962), and ``tests/test_bench_hand.py`` holds it to a 10 kHz transient within 2 % (R34).
+       1/(2π·10 kHz·Cin) = 1.06 MΩ is only its lower bound, because the summing node moves at 10 kHz.
    * - R13
      - The CMFB senses the outputs inside the block, so a common-mode probe at ``fbp`` and ``fbn`` leaves the
        CMFB loop closed and measures only the weak path through Cfb. The goal ``cm_pm_deg`` then reports no
@@ -114,9 +131,11 @@ the stage that will cover it, and its rule is kept in the row until then.
      - high
      - The CMFB senses ``fbp`` and ``fbn``, not ``outp`` and ``outn``, so the probe breaks the whole
        common-mode loop. A loop gain with no crossover is a failed measurement, not a pass.
-     - fixed in the netlist: the CMFB senses ``fbp`` and ``fbn``. The loop bench, and its rule that a loop
-       gain with no crossover fails, are not built yet (``chopamp:goals:loop.cm_pm_deg``). The crossover
-       rule is in ``gilt.benchpost.loop`` with its tests.
+     - fixed in the netlist: the CMFB senses ``fbp`` and ``fbn``. The loop bench gives ``cm_pm_deg`` at 13
+       points (39.0° at ff, 27 °C to 107° at ss, 100 °C in the designed state, and 203° at ss, 0 °C in the
+       second DC state, the CI run of commit 7f15962) and fails where no loop gain crosses
+       over; the crossover rule is in ``gilt.benchpost.loop`` with its tests, and the common-mode margin is
+       held to a loaded open-loop ``.ac`` in ``tests/test_bench_hand.py`` (R35).
    * - R14
      - With ``rst`` high the summing nodes are clamped and the loop is open, so second-stage mismatch drives
        the outputs apart. On release Cfb holds that difference, which acts as a pair offset of several mV
@@ -126,8 +145,8 @@ the stage that will cover it, and its rule is kept in the row until then.
      - Reset also shorts ``outp`` to ``outn`` and releases the summing-node switches first. The startup bench
        runs with mismatch and ends ``startup_us`` only when the ripple is within its goal too.
      - fixed in the netlist: reset shorts the outputs, cuts the feedback network from them and releases the
-       summing nodes two inverter delays before the outputs. The startup bench with mismatch is not built
-       yet (``chopamp:goals:startup.startup_us``).
+       summing nodes two inverter delays before the outputs. The startup bench runs without mismatch, so
+       the ripple part of this case is not checked (``chopamp:goals:spec.startup_time.schematic``).
    * - R15
      - Pseudo-resistor mismatch under hot gate leakage leaves a summing-node difference that the chopper
        turns into an offset of a few mV and a ripple above 100 mVpp. It builds up over tens of milliseconds,
@@ -137,7 +156,9 @@ the stage that will cover it, and its rule is kept in the row until then.
      - ``chop.ripple_mvpp`` is judged over the Monte Carlo samples, each started from its long-term chopped
        state (summing-node difference set so that the mean current into each node over a clock period is
        zero).
-     - not built yet: chop bench. Listed as ``chopamp:goals:chop.ripple_mvpp``.
+     - open: the chop bench judges the ripple from reset over 40 samples at tt (10 of 120 over 100 mVpp in
+       the CI run of commit 7f15962); the long-term chopped state is not simulated. Listed as
+       ``chopamp:goals:spec.ripple.schematic``.
    * - R16
      - The amplifier has a second DC state, with both outputs at ground, the pseudo-resistors off, the
        summing nodes floating low and the tail starved. A plain ``.op`` of the closed loop finds it at every
@@ -146,7 +167,8 @@ the stage that will cover it, and its rule is kept in the row until then.
      - Reset at power-up, and every DC analysis started from a state settled from reset (``.nodeset`` from a
        transient).
      - ``make ampcheck``: at tt, 27 °C the ``.op`` lands on the settled state. At ss, 0 °C and ff, 100 °C it
-       still lands in the second state (listed). With mismatch, the static ``.ac`` of five of 40 samples at
+       still lands in the second state, which ``tests/cases/ampcheck_misses.csv`` lists (item ``op``, R36).
+       The benches do not yet fail there (``gilt:bench:second_state``). With mismatch, the static ``.ac`` of five of 40 samples at
        tt, 0 °C lands in a state with a gain of −23 dB, even when seeded from the sample's own chopped
        state; the chop bench therefore divides by the gain of the point without mismatch.
    * - R17
@@ -155,8 +177,8 @@ the stage that will cover it, and its rule is kept in the row until then.
      - high
      - The CMFB steers 180 nA of the tail through a short NMOS mirror, and its sensing pairs run in moderate
        inversion to keep the common-mode crossover low.
-     - ``make ampcheck`` (no ringing in the settled state at tt, 27 °C and ss, 0 °C). The common-mode phase
-       margin waits for the loop bench.
+     - ``make ampcheck`` (no ringing in the settled state at tt, 27 °C and ss, 0 °C) and the loop bench's
+       ``cm_pm_deg``: 74.3° at tt, 27 °C, 39.0 and 41.4° at ff, 27 and 0 °C (the CI run of commit 7f15962)
    * - R18
      - At 100 °C the bias diode of each pseudo-resistor passes less than its own zero-VSG leakage, works in
        triode, and leaves the pseudo-resistor's saturation current far above the pair's leakage. At tt,
@@ -219,10 +241,11 @@ the stage that will cover it, and its rule is kept in the row until then.
        half of the failing decks complete, and any one chopper held static let a failing deck complete.
      - medium
      - worked round, cause open: the chop bench runs a deck that stops on a time step again with the next
-       of three settings (1 fF with a 1 us step, 1 fF with 0.5 us, 10 fF with 1 us), each far below the
-       node capacitances of the layout, and names the settings that completed. The cause is not found.
-     - the ``chop`` bench (9 of 9 mismatch runs at tt completed), and ``tests/test_bench.py`` for the
-       order of the settings
+       of five settings (1 fF with a 1 us step, then 0.5 us, 10 fF with 1 us and 0.5 us, 100 fF with 1 us)
+       and names the settings that completed. 100 fF is about a fifth of the first stage's output node.
+       The cause is not found.
+     - the ``chop`` bench: all 120 runs completed in the CI run of commit 7f15962, 92 with 1 fF, 21 with 10 fF and 7 with
+       100 fF; ``tests/test_bench.py`` for the order of the settings
    * - R26
      - A 10 mV differential step held for 1 ms starts a limit cycle near 5 kHz with the outputs swinging
        0.35 to 1.2 V, still running 5 ms after the input returns. The 3 and 5 mV steps recover.
@@ -294,8 +317,9 @@ the stage that will cover it, and its rule is kept in the row until then.
        the input through (Cin + Cfb + Cpair)/Cin.
      - ``tests/test_noisecalc.py``: 77.59 by hand against 77.84 nV/rtHz from the noise bench at tt, 27 °C,
        phase a (within 3 %). The summing node gives 40.2 nV/rtHz of it, 17.4 from the pair's gate current and
-       36.2 from the pseudo-resistor, whose noise is 4.55 times 2qI of its net current because it carries
-       2.46 times that current forward and back. The budget's 67 nV/rtHz stays a listed miss in
+       36.2 from the pseudo-resistor, whose noise is 4.55 times 2qI of its net current: with 22 mV across it,
+       it carries 2.46 times that current forward and back, and the model gives about 1.85 times shot noise
+       on that. The budget's 67 nV/rtHz stays a listed miss in
        ``tests/test_amp.py``.
    * - R34
      - ``zin_mohm`` was held to a window of 1.06 to 11 MΩ, which takes half or twice the true figure.

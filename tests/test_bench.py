@@ -236,6 +236,15 @@ def test_settled_state_is_run_again_for_a_new_reset_timing(tmp_path, monkeypatch
     assert len(runs) == 2
 
 
+def test_settled_state_is_shared_by_netlists_that_differ_in_comments(tmp_path, monkeypatch):
+    context, runs = cached_settling(tmp_path, monkeypatch)
+    context.netlist.write_text("* The cells of bench op\n" + context.netlist.read_text())
+    bench.settled(context, 0)
+    context.netlist.write_text(context.netlist.read_text().replace("bench op", "bench ac"))
+    bench.settled(context, 0)
+    assert len(runs) == 1
+
+
 def test_settled_state_is_run_again_for_a_new_netlist(tmp_path, monkeypatch):
     context, runs = cached_settling(tmp_path, monkeypatch)
     bench.settled(context, 0)

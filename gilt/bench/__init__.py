@@ -185,11 +185,14 @@ def settle_key(lines, ladder):
 
     That is every attempt's deck with its files read in, the kit's ngspice files (.spiceinit, model
     libraries, OSDI models) and the code that turns the transient into a .nodeset line.
+    Comment lines are left out: signoff heads each bench's netlist with the bench's name, and the benches
+    of one point must share its state.
     """
     digest = hashlib.sha1()
     for cshunt, divide in ladder:
         deck = attempt_deck(lines, settle_tran, "write settle.raw", cshunt, divide)
-        digest.update("\n".join(expanded(deck)).encode())
+        text = "\n".join(expanded(deck)).splitlines()
+        digest.update("\n".join(line for line in text if not line.startswith("*")).encode())
     kit = spice.pdk_root() / spice.KIT / "libs.tech" / "ngspice"
     for path in sorted(item for item in kit.rglob("*") if item.is_file()):
         digest.update(str(path.relative_to(kit)).encode() + path.read_bytes())

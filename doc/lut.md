@@ -59,14 +59,16 @@ densities must agree with the table within 5 %. The report is `build/lutcheck/lu
 | thermal, input-referred | −3.69 % | NMOS 1 um/0.13 um at VGS 0.75 V, ff, 0 °C |
 | 1/f, input-referred | +0.48 % | NMOS between grid points, ss, 0 °C |
 
-The short NMOS in strong inversion misses the 5 % bound on `sid` at 11 of the 15 pairs, by 5.3 to 7.4 %.
-The `.noise` run there contains more than the channel noise. The excess scales as gm²/W, which fits the
-thermal noise 4kT·Rs·gm² of a source and drain series resistance near 114 Ω·um that the model's `sid` output
-leaves out. These points stay in the set and are listed in `tests/cases/lutcheck_misses.csv`. They matter
-only for short devices in strong inversion, which the amplifier does not use for gain or noise.
+The short NMOS in strong inversion misses the 5 % bound on `sid` at 11 of the 15 pairs, by 5.25 to 7.37 %.
+The `.noise` run there contains more than the channel noise. Taken as 4kT·Rs·gm², the excess gives Rs·W
+between 112 and 117 Ω·um at every one of the 15 pairs, which fits the thermal noise of a source and drain
+series resistance that the model's `sid` output leaves out. These points stay in the set and are listed in
+`tests/cases/lutcheck_misses.csv`. They matter only for short devices in strong inversion, which the
+amplifier does not use for gain or noise.
 
-Figures from `make lutcheck` on the tables of `make lut`. On this machine (8 cores) the tables took 1.5 min
-and 10.6 CPU minutes, so about 5.5 min on 2 cores, and the check took under a minute.
+Figures from `make lutcheck` on the tables of `make lut` in the CI run of commit 7f15962, and Rs·W from its
+`build/lutcheck/lutcheck.csv`. In that run, on a machine of 8 cores that other jobs shared, the tables took
+3.5 min and the check 0.1 min.
 
 ## Charts
 

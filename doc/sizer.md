@@ -22,10 +22,12 @@ raises `SizingError`.
 ## The .op check
 
 `make opcheck` sizes every device of `tests/cases/opcheck.cases.json` at each of its five corner and
-temperature points, and the provisional devices of `inpair` and `chopper` at their own points. Each device is
-simulated alone with `.op` for ID and `.ac` at 1 Hz for gm (gds for a switch, from an AC source on the
-drain at VDS = 0). Both must agree with the sizer within 5 %. The case set covers both devices, weak,
-moderate and strong inversion, L from 0.13 to 10 um, a 40 um NMOS stack, a 60 um PMOS stack and two switches.
+temperature points, the provisional devices of `inpair` and `chopper` at their own points, and the nine
+biased devices of one `chopamp` side (MT, MTX, M1p, MNCp, MPCp, MPFp, M2p, MLp and MCT1) at tt, 27 °C,
+ss, 0 °C and ff, 100 °C with the VDS and VSB of the amplifier's budget. Each device is simulated alone with
+`.op` for ID and `.ac` at 1 Hz for gm (gds for a switch, from an AC source on the drain at VDS = 0). Both
+must agree with the sizer within 5 %. The case set covers both devices, weak, moderate and strong inversion,
+L from 0.13 to 10 um, a 40 um NMOS stack, a 60 um PMOS stack and two switches.
 
 | quantity | worst error | where |
 |---|---|---|
@@ -33,9 +35,9 @@ moderate and strong inversion, L from 0.13 to 10 um, a 40 um NMOS stack, a 60 um
 | gm | −1.21 % | the same device |
 | gds (switch) | +0.33 % | chopper PMOS, ss, 0 °C |
 
-Figures from `make opcheck` (54 sized devices, 92 comparisons, no miss). The provisional pair, 4 fingers of
-10 um by 10 um at 400 nA, runs at gm/ID 29 at tt, 27 °C, and the chopper NMOS of 1 um by 0.13 um has
-2.14 kΩ at 0.35 V at ss, 0 °C.
+Figures from `make opcheck` in the CI run of commit 7f15962: 81 sized devices, 146 comparisons, no miss.
+In the same run the provisional pair, 4 fingers of 10 um by 10 um at 400 nA, runs at gm/ID 29 at tt, 27 °C,
+and the chopper NMOS of 1 um by 0.13 um has 2.14 kΩ at 0.35 V at ss, 0 °C.
 
 The fault `gmid_inverted` makes the lookup return ID/gm where gm/ID is asked. signoff plants it in a copy of
 the project, where `make opcheck` fails and prints `opcheck FAILED`.
