@@ -37,7 +37,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `gilt/spice` | batch ngspice runs and the raw-file reader |
 | `gilt/lut` | gm/ID lookup tables, lookups, their cross-check and charts |
 | `gilt/sizer` | the sizer and its `.op` check |
-| `gilt/amp` | amplifier device list, budgets, summing-node study and the netlist's operating-point check |
+| `gilt/amp` | amplifier device list, budgets, summing-node study, the netlist's operating-point check and the noise sum from the operating point |
+| `gilt/bench` | the testbenches that signoff runs, their figures, and a second calculation of each figure |
 | `gilt/benchpost` | post-processing of the chopped transient and the loop gain |
 | `gilt/layout` | technology, MOS rows, contacts and vias, guard rings, the cells |
 | `gilt/netlist` | SPICE schematics written from the sizing record |
@@ -48,21 +49,27 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages into `.venv`, builds the lookup tables, runs the cross-checks,
-sizes the amplifier, writes layouts and netlists, runs the tests and then `signoff run` on what it has
-just built. It prints the minutes of every step and the pending list.
+`.ci/run` runs `make test` and then `make all` on a clean clone, as written above, so it installs the
+Python packages into `.venv`, builds the lookup tables and netlists, runs the tests, the cross-checks and
+the sizing, and then `signoff run` on what it has just built. Each step of the Makefile prints a line with
+its name and the time, from which `.ci/run` prints the minutes of every step, and then the pending list.
 
 | step | minutes, 8 cores (measured) | minutes, 2 cores (estimated) |
 |---|---|---|
-| install | 0.6 | 0.6 |
-| lookup tables | 2.1 | 6 |
-| lutcheck, opcheck, sizes | 0.2 | 0.6 |
-| ampcheck | 0.9 | 1.5 |
-| pytest | 2.6 | 4 |
-| signoff, with the benches at 15 points and the chop bench's 120 mismatch runs | 13.4 | 60 |
-| total | 19.9 | 73 |
+| install | 0.9 | 0.9 |
+| lookup tables | 3.0 | 12 |
+| pytest (one process) | 7.0 | 7 |
+| lutcheck, opcheck, sizes | 0.4 | 0.6 |
+| ampcheck (one process) | 2.3 | 2.3 |
+| study | 0.1 | 0.1 |
+| signoff, with the benches at 15 points and the chop bench's 120 mismatch runs | 21.2 | 80 |
+| total | 34.8 | 103 |
 
-The 8-core column is a run of `.ci/run` on a clean clone of commit 85f241d on this machine. The 2-core
-column scales each step by the CPU time it used; for signoff, the 41 minutes estimated for the run of
-commit 75d0aec (8.7 minutes on 8 cores), scaled by the longer run. On 2 cores the whole would overrun the
-60-minute limit of CI; the chop bench's reruns on a time step (design review R25) take much of it.
+The 8-core column is the CI run of commit 9eee2c5 on a clean clone on this machine, with no other job
+running. pytest and ampcheck run one ngspice process at a time, so two cores do not slow them. The
+2-core column is not measured. For the tables it halves the 24 CPU-minutes (user time) of
+`python -m gilt.lut.build` on commit 9eee2c5, timed alone on this machine in 3.3 minutes. For signoff it
+halves the 159 minutes that the ngspice runs of that CI run took one by one (from the times of each run
+folder's deck and log): 130 for the chop bench, 17 for ac, 7 for startup, 4 for loop, 2 for noise and 0.5
+for op. On two cores the whole would overrun the 60-minute limit of CI by far; the chop bench's 120 runs
+and their reruns on a time step (design review R25) take most of it.
