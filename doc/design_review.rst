@@ -315,7 +315,7 @@ the stage that will cover it, and its rule is kept in the row until then.
      - fixed: ``gilt.amp.noisecalc`` sums the noise of every differential device from the ``.op``'s gm, sid
        and sfl, the input chopper's 4kTR and the noise of every current into the summing nodes, referred to
        the input through (Cin + Cfb + Cpair)/Cin.
-     - ``tests/test_noisecalc.py``: 77.59 by hand against 77.84 nV/rtHz from the noise bench at tt, 27 °C,
+     - ``tests/test_noisecalc.py``: 77.59 from the sum against 77.84 nV/rtHz from the noise bench at tt, 27 °C,
        phase a (within 3 %). The summing node gives 40.2 nV/rtHz of it, 17.4 from the pair's gate current and
        36.2 from the pseudo-resistor, whose noise is 4.55 times 2qI of its net current: with 22 mV across it,
        it carries 2.46 times that current forward and back, and the model gives about 1.85 times shot noise

@@ -1,4 +1,4 @@
-"""Input-referred noise of chopamp at 1 kHz by hand, from the device noise of the noise bench's operating point."""
+"""Input-referred noise of chopamp at 1 kHz summed from the device noise of the noise bench's operating point."""
 
 import argparse
 import math
@@ -286,7 +286,7 @@ def run(context, phase="a", design=None, switches=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Input-referred noise of chopamp at 1 kHz by hand.")
+    parser = argparse.ArgumentParser(description="Input-referred noise of chopamp at 1 kHz, summed from the operating point.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--netlist", default=str(bench.ROOT / "build" / "netlist" / "chopamp.spice"))

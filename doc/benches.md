@@ -174,7 +174,7 @@ Each kind of figure is held against a second calculation at tt, 27 °C, in `test
 | `bw_hz` | 2014 Hz | 1820 Hz from β·gm1/(2π·Cc) in the budget | 25 % |
 | `fhp_hz` | 123.6 and 126.9 Hz | 123.0 and 126.0 Hz from 1/(2π·R·Cfb), with R from the element's `.op` conductance, read against the measured upper corner | 3 % |
 | `zin_mohm` | 9.001 and 9.001 MΩ | 9.001 and 9.001 MΩ from a 0.1 mV, 10 kHz sine in a transient | 2 % |
-| `vn1k_nv` | 77.84 and 78.01 | 77.59 and 77.76 by hand from the `.op` | 3 % |
+| `vn1k_nv` | 77.84 and 78.01 | 77.59 and 77.76 summed from the `.op` | 3 % |
 | `pm_deg`, `ugf_hz` | 83.7° at 1825 Hz | 84.2° at 1829 Hz from a plain open-loop `.ac`, the loop opened by an inductor | 3°, 5 % |
 | `cm_pm_deg` | 74.3° at 11.66 kHz | 74.6° at 11.67 kHz from the same open loop in common mode, with the feedback pins' load placed on the outputs | 1.5°, 2 % |
 | `startup_us` | 156.5 us | 156.2 us from ngspice's `meas` on the bench's own waveform | 1.5 us |
