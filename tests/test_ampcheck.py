@@ -158,3 +158,23 @@ def test_garbled_miss_list_fails(tmp_path, text, match):
 def test_missing_miss_list_fails(tmp_path):
     with pytest.raises(CheckError, match="missing"):
         check.listed_misses(tmp_path / "misses.csv")
+
+
+# PRINTED VALUES
+def test_printed_values_are_read(tmp_path):
+    log = tmp_path / "op.log"
+    log.write_text("Circuit: chopamp\nv(outp) = 3.72e-01\ni(vdd) = -1.403e-06\n")
+    assert check.parse(log) == {"v(outp)": 0.372, "i(vdd)": -1.403e-06}
+
+
+@pytest.mark.parametrize("line", ["v(outp) = nan", "v(outp) = 1.2.3e-1", "@n.xdut.xm1p.nsg13_lv_nmos[gm] = inf"])
+def test_garbled_printed_value_fails(tmp_path, line):
+    log = tmp_path / "op.log"
+    log.write_text(f"i(vdd) = -1.4e-06\n{line}\n")
+    with pytest.raises(CheckError, match="cannot read"):
+        check.parse(log)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(CheckError, match="missing"):
+        check.parse(tmp_path / "op.log")

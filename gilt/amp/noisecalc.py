@@ -2,14 +2,13 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from gilt import bench, sizing, spice
-from gilt.amp.check import instances
+from gilt.amp.check import CheckError, instances, parse
 from gilt.lut.build import stack_small_signal
 from gilt.netlist.chopamp import design_from_record
 
@@ -23,7 +22,6 @@ JUNCTION = {"drain": "sdi", "source": "ssi"}
 GATE = ("sigs", "sigd")
 SWITCH = ("gds", "sid", "sfl")
 STACK_KEYS = ("gm", "gds", "gmb", "sid", "sfl", "ids", "cgg", "cgs", "cgd", "ige", "vdss")
-PRINTED = re.compile(r"^([@vi]\S*) = (\S+)$")
 
 
 class NoiseCalcError(RuntimeError):
@@ -31,26 +29,13 @@ class NoiseCalcError(RuntimeError):
 
 
 def read(log):
-    """Printed values of an ngspice log; a printed value that is not a finite number fails."""
-    path = Path(log)
+    """Printed values of an ngspice log, of which there must be some."""
     try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise NoiseCalcError(f"{path} is missing") from None
-    values = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise NoiseCalcError(f"{path}: cannot read '{line.strip()}'")
-        values[match.group(1)] = value
+        values = parse(log)
+    except CheckError as error:
+        raise NoiseCalcError(str(error)) from None
     if not values:
-        raise NoiseCalcError(f"{path} holds no printed value")
+        raise NoiseCalcError(f"{log} holds no printed value")
     return values
 
 

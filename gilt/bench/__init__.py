@@ -34,6 +34,8 @@ SETTLE = 5e-3
 # DC state (design review R16), which drew 1.685 uA
 RESET_END_US = 310
 FINAL_TOLERANCE = 0.04     # V, end of the start-up against vcm (the node limit of ampcheck)
+STARTUP_TOLERANCE = 1e-3   # V, band about each output's final value
+FINAL_WINDOW = 0.5e-3      # s at the end of the start-up record that gives the final state
 CHOP = 10e3
 CHOP_EDGE = 100e-9        # s; 10 ns and 50 ns edges stop mismatch samples on a time step at node ibias
 # Settings tried in order when a chopped run stops on a time step (design review R25): a shunt
@@ -380,13 +382,13 @@ def startup(context):
     if time[-1] < SETTLE * (1 - 1e-6):
         raise BenchError(f"the start-up record ends at {time[-1] * 1e6:.1f} us, short of {SETTLE * 1e6:g} us")
     release = RESET_END_US * 1e-6
-    tail = time >= time[-1] - 0.5e-3
+    tail = time >= time[-1] - FINAL_WINDOW
     final = {name: float(np.mean(plot[name].real[tail]))
              for name in ("v(outp)", "v(outn)", "v(vcm)", "v(xdut.sp)", "v(xdut.sn)")}
     designed_state(final)
     worst = 0.0
     for name in ("v(outp)", "v(outn)"):
-        worst = max(worst, settle_time(time, plot[name].real, final[name], 1e-3, release))
+        worst = max(worst, settle_time(time, plot[name].real, final[name], STARTUP_TOLERANCE, release))
     return {"startup_us": worst * 1e6}, [f"completed with {settings}"]
 
 

@@ -6,8 +6,8 @@ import numpy as np
 
 from gilt.amp.budget import capacitance
 from gilt.amp.check import instances, parse
-from gilt.bench import (INPUT_LEVEL, RESET_END_US, SETTLE, ZIN_FREQUENCY, control, preamble, raw, run, settled,
-                        supplies)
+from gilt.bench import (FINAL_WINDOW, INPUT_LEVEL, RESET_END_US, SETTLE, STARTUP_TOLERANCE, ZIN_FREQUENCY, control,
+                        preamble, raw, run, settled, supplies)
 from gilt.bench.measure import at_frequency
 from gilt.benchpost.loop import crossover
 from gilt.netlist.chopamp import design_from_record
@@ -21,8 +21,6 @@ ZIN_AMPLITUDE = 1e-4
 ZIN_PERIODS = 6
 ZIN_SKIP = 2               # periods left out while the start of the sine dies away
 ZIN_POINTS = 100           # time steps a period
-START_TOLERANCE = 1e-3     # V, as the start-up bench
-FINAL_WINDOW = 0.5e-3      # s at the end of the record, as the start-up bench
 
 
 class HandError(RuntimeError):
@@ -296,7 +294,7 @@ def startup_us(context, waveform):
     release = RESET_END_US * 1e-6
     body = [f"load {waveform}"]
     for side in ("p", "n"):
-        band = f"error{side}={START_TOLERANCE:g} td={release:g}"
+        band = f"error{side}={STARTUP_TOLERANCE:g} td={release:g}"
         body += [f"meas tran final{side} avg v(out{side}) from={SETTLE - FINAL_WINDOW:g} to={SETTLE:g}",
                  f"let error{side} = abs(v(out{side}) - final{side})",
                  f"meas tran fall{side} when {band} fall=last", f"meas tran cross{side} when {band} cross=last",
