@@ -8,7 +8,9 @@ R19 were found while taking the first sized netlist to its operating point, and 
 review of the first design's departures from the plan, which simulated every case but R24 on the netlist. Rows R28
 and R29 were found while building the chop bench. Rows R30 to R41 come from a line-by-line reading of the
 benches and checks against the project's rules, with probes on the netlist; the sign error of R35 and the
-period count of R40 were found while writing the tests for them. A row whose part is not built yet names
+period count of R40 were found while writing the tests for them. Rows R42 to R47 come from a check of the
+lookup tables and the sizer at 80 random bias points off the grid against single-device ngspice runs, and
+the widest-first choice of R45 was found while writing the test of its warning. A row whose part is not built yet names
 the stage that will cover it, and its rule is kept in the row until then.
 
 .. list-table::
@@ -389,3 +391,53 @@ the stage that will cover it, and its rule is kept in the row until then.
      - fixed: ``make all`` and ``make test`` create and fill ``.venv`` on first use, and ``.ci/run`` calls
        exactly these two commands.
      - ``.ci/run`` on a clean clone
+   * - R42
+     - A lookup between 0 and 50 mV of VDS interpolated the logarithm of ID towards the floor of the
+       VDS = 0 step and returned about 1e-20 A where ngspice gives up to 1.05 uA (NMOS, sf, 100 °C, 2 um by
+       0.2 um, VGS 0.378 V, VDS 22 mV).
+     - medium
+     - fixed: a request with VDS above zero and below the table's lowest step above zero raises
+       ``OffGridError``; VDS = 0 itself stays for switches.
+     - ``tests/test_lut.py`` (synthetic tables just below 50 mV and at it, and the point above on the tables)
+   * - R43
+     - Between the VDS steps of 50 and 100 mV the log interpolation missed the knee out of triode by up to
+       6.6 % on ID, 8 % on gm and 15 % on sfl (PMOS, fs, 27 °C, 1 um by 4 um, VGS 0.556 V, VSB 0.924 V), while
+       both steps were within 2.4 %.
+     - medium
+     - fixed: the VDS axis takes 25 mV steps from 50 to 300 mV (30 steps in all, 25 % more table time).
+     - ``tests/test_lut.py`` (the point at 62.5 and 75 mV within 5 % of ngspice, −3.1 and −1.1 % on ID);
+       ``make lutcheck``'s random points, of which none misses ID or gm by more than 5 %
+   * - R44
+     - The nodal combination of a stack's segments leaves out the gate and junction currents that leak at
+       its inner nodes, so a 40 um PMOS stack at 0.79 nA had 3.3 pS of gds in the table against 6.2 pS in
+       ``.ac``, the 60 um PMOS stack of the cross-check missed gds by 9 to 18 % at 100 °C, and a random
+       60 um stack at 4.2 nA by 77 %. The model's gds output also leaves out these currents in a single
+       device.
+     - high
+     - fixed: the stored gds is the second-order slope of the drain terminal current along VDS wherever the
+       slopes on either side differ by at most 0.4 of their mean, and the channel's gds near the knee.
+     - ``tests/test_lut.py`` (the slope on unequal steps, the curvature limit on both sides, the knee, and the
+       0.79 nA stack within 10 % of ``.ac``, +6.5 %); ``make lutcheck`` compares gds at every point
+   * - R45
+     - The sizer rounded to whole fingers without a word, so a request for gm/ID 12.23 came back at 14.77.
+       Writing the test showed that where no width rounded within 5 %, the choice fell to the widest width
+       and not to the least rounding as documented (a p_strong_short case moved gm/ID by 32 %).
+     - medium
+     - fixed: past 5 % the least rounding wins, and a result more than 5 % from the gm/ID asked carries a
+       ``warning`` in its record, raises ``RoundingWarning`` and is printed by ``make opcheck``.
+     - ``tests/test_sizer.py`` (the warning just inside and past 5 % both ways, in the record and the
+       output, the least rounding in both orders of the widths)
+   * - R46
+     - A table that opened but held negated currents returned ID = 1e-30 A, and one with a reversed VGS axis
+       failed with an error that did not name the table as bad.
+     - low
+     - fixed: every table is checked when loaded: its device, corner and temperature, rising axes, and
+       quantities that are finite, not negative and above zero wherever VDS is.
+     - ``tests/test_lut.py`` (negated currents, a reversed axis, a zero current, another corner's table)
+   * - R47
+     - ``make lutcheck`` ran only at fixed points, mostly on or near the grid, compared no gds, read a
+       missing list of misses as empty and kept listed rows that no longer failed.
+     - medium
+     - fixed: 8 random points off the grid for every device, corner and temperature (seed 1211, VDS from
+       50 mV, 1 nA or more), gds at every point, a missing list fails and a stale listed row fails.
+     - ``tests/test_lutcheck.py``; ``make lutcheck``: 2520 comparisons, 19 listed misses

@@ -13,9 +13,11 @@ def error_pct(predicted, simulated):
     return 100.0 * (predicted - simulated) / simulated if simulated else float("nan")
 
 
-def listed_misses(path, fields):
+def listed_misses(path, fields, required=False):
     """Known misses, keyed by the given fields (temp read as an integer), with their reasons."""
     if not Path(path).is_file():
+        if required:
+            raise MissListError(f"the list of known misses {path} is missing")
         return {}
     with open(path, newline="") as stream:
         rows = list(csv.DictReader(stream))
@@ -37,6 +39,12 @@ def judge(rows, misses, fields, limit):
         row["status"] = ("listed" if key in misses else "miss") if over else "pass"
         row["reason"] = misses.get(key, "")
     return rows
+
+
+def stale(rows, misses, fields):
+    """Listed misses under which no row fails, so that the list cannot hide a figure that has changed."""
+    failing = {tuple(row[name] for name in fields) for row in rows if row["status"] == "listed"}
+    return sorted(set(misses) - failing, key=str)
 
 
 def worst(rows):

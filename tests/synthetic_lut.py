@@ -27,7 +27,8 @@ def synthetic(directory, device="sg13_lv_nmos", corner="tt", temp=27):
             "vdss": 0.1 + 0 * G}
     path = Path(directory) / device / f"{corner}_{temp}.npz"
     path.parent.mkdir(parents=True, exist_ok=True)
-    np.savez(path, widths=widths, lengths=lengths, vsb=vsb, vds=vds, vgs=vgs, temp=temp, **data)
+    np.savez(path, device=device, corner=corner, temp=temp, widths=widths, lengths=lengths, vsb=vsb, vds=vds,
+             vgs=vgs, **data)
     return Path(directory)
 
 

@@ -7,7 +7,7 @@ import pytest
 from gilt import checks as checks_module
 from gilt import spice
 from gilt.lut import check, grid
-from gilt.lut.build import stack_small_signal
+from gilt.lut.build import CURVATURE, output_conductance, stack_small_signal
 from gilt.lut.lookup import LUT_DIR, OffGridError, TableError, UnknownDeviceError, inversion_coefficient, lookup
 
 from synthetic_lut import N, UT, finger_current, synthetic
@@ -48,6 +48,18 @@ def test_the_edges_themselves_are_on_the_grid(fake, request_):
     assert at(fake, **request)["ids"] == pytest.approx(expected, rel=1e-6, abs=1e-28)
 
 
+# The drain current vanishes at VDS = 0, so nothing between zero and the first step above it is interpolated
+@pytest.mark.parametrize("vds", [1e-4, 0.022, grid.VDS_MIN - 1e-3])
+def test_vds_between_zero_and_the_lowest_step_fails(fake, vds):
+    with pytest.raises(OffGridError, match="lowest VDS above zero"):
+        at(fake, vgs=0.4, vds=vds)
+
+
+def test_lowest_vds_step_itself_is_covered(fake):
+    expected = finger_current(10, 10, 0.4, grid.VDS_MIN, 0.0)
+    assert at(fake, vgs=0.4, vds=grid.VDS_MIN)["ids"] == pytest.approx(expected, rel=1e-5)
+
+
 def test_unknown_device_is_named(fake):
     with pytest.raises(UnknownDeviceError, match="nokit"):
         at(fake, device="nokit", vgs=0.4)
@@ -84,6 +96,46 @@ def test_table_without_a_quantity_fails(tmp_path):
     np.savez(path, widths=[1.0], lengths=[1.0], vsb=[0.0], vds=[0.0], vgs=[0.0], temp=100)
     with pytest.raises(TableError, match="lacks"):
         lookup("sg13_lv_nmos", "ff", 100, 1, 1, 0.0, 0.0, vgs=0.0, directory=tmp_path)
+
+
+# TABLES CHECKED WHEN LOADED
+def spoiled(directory, change):
+    """A copy of the synthetic table with one change made to its arrays."""
+    path = synthetic(directory) / "sg13_lv_nmos" / "tt_27.npz"
+    with np.load(path) as stored:
+        data = {key: stored[key] for key in stored.files}
+    change(data)
+    np.savez(path, **data)
+    return directory
+
+
+def negate_currents(data):
+    data["ids"] = -data["ids"]
+
+
+def reverse_vgs(data):
+    data["vgs"] = data["vgs"][::-1].copy()
+    data["ids"] = data["ids"][..., ::-1].copy()
+
+
+def zero_current_above_zero_vds(data):
+    data["ids"][0, 0, 0, 5, 10] = 0.0
+
+
+def other_corner(data):
+    data["corner"] = np.array("ss")
+
+
+@pytest.mark.parametrize("change, message", [
+    (negate_currents, "ids holds values that are negative"),
+    (reverse_vgs, "vgs axis"),
+    (zero_current_above_zero_vds, "zero where VDS is above zero"),
+    (other_corner, "holds sg13_lv_nmos ss 27"),
+])
+def test_bad_table_fails_when_loaded(tmp_path, change, message):
+    directory = spoiled(tmp_path, change)
+    with pytest.raises(TableError, match=f"is bad: .*{message}"):
+        lookup("sg13_lv_nmos", "tt", 27, 10, 10, 0.6, 0.0, vgs=0.4, directory=directory)
 
 
 # INVERSION COEFFICIENT
@@ -136,6 +188,44 @@ def test_stack_against_hand_calculation():
     assert result["gm"][0] == pytest.approx(2.24 / 1.24)
 
 
+# OUTPUT CONDUCTANCE FROM THE TERMINAL CURRENT
+VDS = np.array([0.0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4])
+
+
+def conductance(current, channel=1e-9):
+    """output_conductance of one VGS column, the channel gds flat at 1 nS."""
+    channel = np.full((len(VDS), 1), channel)
+    return output_conductance(channel, np.asarray(current, dtype=float)[:, None], VDS)[:, 0]
+
+
+def test_smooth_terminal_current_gives_its_slope():
+    # 2 nS of slope throughout, twice the channel's gds; the last point keeps the ratio of the one before
+    result = conductance(1e-7 + 2e-9 * VDS)
+    assert result[2:] == pytest.approx(np.full(5, 2e-9), rel=1e-9)
+    assert result[:2] == pytest.approx([1e-9, 1e-9])
+
+
+def test_slope_on_unequal_steps_is_second_order():
+    # A parabola's slope at 0.2 V, between steps of 50 and 100 mV, is exact for a second-order difference
+    result = conductance(1e-7 + 1e-8 * VDS + 1e-8 * VDS ** 2)
+    assert result[4] == pytest.approx(1e-8 + 2e-8 * 0.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("spread, taken", [(CURVATURE * 0.99, True), (CURVATURE * 1.01, False)])
+def test_slope_is_taken_only_within_the_curvature_limit(spread, taken):
+    # Slopes of 2 nS (1 - spread/2) and 2 nS (1 + spread/2) either side of 0.1 V, whose mean is 2 nS
+    current = np.array([0.0, 1e-7, 0, 0, 0, 0, 0])
+    current[2] = current[1] + 0.05 * 2e-9 * (1 - spread / 2)
+    current[3] = current[2] + 0.05 * 2e-9 * (1 + spread / 2)
+    current[4:] = current[3] + 1e-3 * (VDS[4:] - VDS[3])
+    assert (conductance(current)[2] == pytest.approx(2e-9)) == taken
+
+
+def test_knee_keeps_the_channel_gds():
+    result = conductance(1e-7 * (1 - np.exp(-VDS / 0.026)), channel=3e-6)
+    assert result[1:4] == pytest.approx(np.full(3, 3e-6))
+
+
 # CHECK LOGIC
 def rows_of(*errors):
     return [{"corner": "tt", "temp": 27, "point": f"p{index}", "quantity": "gm", "error_pct": error}
@@ -185,3 +275,32 @@ def test_between_grid_points_against_direct_op(tmp_path):
     printed = {key: float(value) for key, value in printed.items()}
     assert table["ids"] == pytest.approx(printed["ids"], rel=0.05)
     assert table["gm"] == pytest.approx(printed["gm"], rel=0.05)
+
+
+def direct(tmp_path, device, corner, temp, width, length, vgs, vds, vsb):
+    """The table and a direct .op, .ac and .noise run of one finger, through the lookup check's own deck."""
+    table = lookup(device, corner, temp, width, length, vds, vsb, vgs=vgs, directory=LUT_DIR)
+    point = check.Point("direct", device, width, length, vds, vsb, vgs=vgs)
+    high = table["ft"] / 5
+    job = spice.run(spice.Job(tmp_path / "direct", check.deck(point, corner, temp, vgs, high), (), "check.sp"))
+    return table, check.simulated(check.parse(job / "check.log", job / "check.sp"), high)
+
+
+# Points off the grid where the tables of 50 mV VDS steps missed: ngspice gives 1.05 uA at 22 mV, the
+# knee out of triode missed by 6.6 % on ID and 8 % on gm, and a 40 um stack at 0.79 nA had half its gds.
+def test_vds_below_the_lowest_step_fails_on_the_tables():
+    with pytest.raises(OffGridError, match="lowest VDS above zero"):
+        lookup("sg13_lv_nmos", "sf", 100, 2.0, 0.2, 0.022, 0.112, vgs=0.378, directory=LUT_DIR)
+
+
+@pytest.mark.parametrize("vds", [0.0625, 0.075])
+def test_knee_out_of_triode_against_direct_op(tmp_path, vds):
+    table, simulated = direct(tmp_path, "sg13_lv_pmos", "fs", 27, 1.0, 4.0, 0.556, vds, 0.924)
+    assert table["ids"] == pytest.approx(simulated["ids"], rel=0.05)
+    assert table["gm"] == pytest.approx(simulated["gm"], rel=0.05)
+
+
+def test_low_current_stack_gds_against_direct_ac(tmp_path):
+    table, simulated = direct(tmp_path, "sg13_lv_pmos", "tt", 27, 10.0, 40.0, 0.324, 0.306, 0.555)
+    assert simulated["ids"] == pytest.approx(0.79e-9, rel=0.05)
+    assert table["gds"] == pytest.approx(simulated["gds"], rel=0.1)

@@ -6,7 +6,7 @@ import pytest
 from gilt import checks
 from gilt.lut import grid
 from gilt.lut.lookup import TableError
-from gilt.sizer import MAX_FINGERS, SizingError, size, size_switch
+from gilt.sizer import MAX_FINGERS, RoundingWarning, SizingError, rounding_warning, size, size_switch
 from gilt.sizer import opcheck
 
 from synthetic_lut import finger_current, finger_gm, finger_gm_id, set_switch_conductance, synthetic
@@ -50,7 +50,8 @@ def test_current_needing_too_many_fingers_fails(fake):
 
 def test_smallest_width_just_inside_and_just_outside(fake):
     one = finger_current(1, 10, 0.4, 0.6, 0.0)
-    assert nmos(fake, drain_current=0.51 * one).fingers == 1
+    with pytest.warns(RoundingWarning):
+        assert nmos(fake, drain_current=0.51 * one).fingers == 1
     with pytest.raises(SizingError, match="less than half the narrowest finger"):
         nmos(fake, drain_current=0.49 * one)
 
@@ -61,6 +62,44 @@ def test_smallest_width_just_inside_and_just_outside(fake):
 def test_widest_finger_is_kept_only_within_the_rounding_limit(fake, error, expected):
     sized = nmos(fake, drain_current=10 / (1 + error) * finger_current(10, 10, 0.4, 0.6, 0.0))
     assert (sized.finger_width, sized.fingers) == expected
+
+
+# ROUNDING THAT MOVES GM/ID
+@pytest.mark.parametrize("achieved, warned", [(10.499, False), (10.501, True), (9.501, False), (9.499, True)])
+def test_rounding_warning_just_inside_and_just_past_five_percent(achieved, warned):
+    assert (rounding_warning("m", 10.0, achieved, 1, 1.0) is not None) == warned
+
+
+def test_rounding_warning_needs_a_request():
+    assert rounding_warning("m", None, 30.0, 1, 1.0) is None
+
+
+# 0.6 of a 1 um finger's current rounds up to one whole finger, every wider finger being under half full.
+# The finger then runs at 0.6 of the density asked for, which the law reaches at VGS = 0.3669 V, where
+# gm/ID is 15.6 % above the request.
+def test_rounding_that_moves_gm_id_is_warned_in_the_record_and_the_output(fake):
+    asked = finger_gm_id(0.4, 0.0)
+    with pytest.warns(RoundingWarning, match=r"1 fingers of 1 um give gm/ID .* \(\+15\.[0-9] %"):
+        sized = nmos(fake, gm_id=asked, drain_current=0.6 * finger_current(1, 10, 0.4, 0.6, 0.0))
+    assert (sized.finger_width, sized.fingers) == (1.0, 1)
+    assert sized.gm_id / asked == pytest.approx(finger_gm_id(0.3669, 0.0) / asked, rel=2e-3)
+    assert sized.record()["warning"] == sized.warning and "+15." in sized.warning
+
+
+def test_rounding_within_five_percent_is_not_warned(fake, recwarn):
+    sized = nmos(fake)
+    assert sized.warning is None and sized.record()["warning"] is None
+    assert not [warning for warning in recwarn if issubclass(warning.category, RoundingWarning)]
+
+
+# 1.3 fingers' worth of a 1 um finger rounds to one finger of 1 um (23 % of density) or of 2 um (54 %), and
+# no wider finger is half full, so the least rounding wins whatever the order of the widths.
+@pytest.mark.parametrize("widths", [(1.0, 2.0, 5.0, 10.0), (10.0, 5.0, 2.0, 1.0)])
+def test_least_rounding_wins_when_no_width_is_within_the_limit(fake, monkeypatch, widths):
+    monkeypatch.setattr(grid, "WIDTHS", widths)
+    with pytest.warns(RoundingWarning):
+        sized = nmos(fake, drain_current=1.3 * finger_current(1, 10, 0.4, 0.6, 0.0))
+    assert (sized.finger_width, sized.fingers) == (1.0, 1)
 
 
 # Per-finger gds at VDS = 0 and the fingers that 100 kohm then needs: 1 um 34 (34 um in all),

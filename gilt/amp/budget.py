@@ -28,10 +28,10 @@ class Point:
 def finger(device, point, vds, vsb, *, current=None, vgs=None):
     """One finger of a design device: its table row at a drain current of the whole device or a VGS.
 
-    A squeezed device is looked up at 50 mV of VDS, the first grid step, so that its margin still shows
+    A squeezed device is looked up at the lowest VDS that the tables cover, so that its margin still shows
     how far it is short.
     """
-    vds = clamp(vds, grid.VDS_STEP)
+    vds = clamp(vds, grid.VDS_MIN)
     vsb = clamp(vsb, 0.0, 1.0)
     if current is not None:
         return lookup(device.model, point.corner, point.temp, device.finger_width, device.length, vds, vsb,

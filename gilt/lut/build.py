@@ -12,6 +12,7 @@ from gilt import spice
 from gilt.lut import grid
 
 LUT_DIR = Path("build/lut")
+CURVATURE = 0.4
 
 
 def table_path(directory, device, corner, temp):
@@ -64,6 +65,10 @@ def stack_small_signal(segments):
     return result
 
 
+def saved_name(name, segment, device, quantity):
+    return f"@n.x{name}_{segment}.{grid.model_name(device)}[{quantity}]"
+
+
 def vector(plot, key, path):
     """A saved device quantity, which ngspice may wrap in i() or v()."""
     for name in (key, f"i({key})", f"v({key})"):
@@ -72,37 +77,80 @@ def vector(plot, key, path):
     raise spice.SpiceError(f"{path}: no vector {key}")
 
 
+def read_sweeps(folder, index_vsb, names):
+    """The VDS sweeps of one VSB joined in axis order, each vector flattened with VGS inner."""
+    plots = []
+    for part in range(len(grid.VDS_SWEEPS)):
+        path = Path(folder) / grid.raw_name(index_vsb, part)
+        plots.append((path, spice.read_raw(path)[0]))
+    return {name: np.concatenate([vector(plot, name, path) for path, plot in plots]) for name in names}, \
+        plots[0][0]
+
+
+def output_conductance(channel, current, vds):
+    """gds along VDS (axis -2): the terminal current's slope where it is smooth, else the channel's gds.
+
+    The model's gds is the channel's alone, while the drain terminal current also carries the gate and
+    junction currents of every segment, which set gds of long stacks at low current. The slope is taken
+    from VDS = 75 mV up, wherever the slopes on either side differ by at most CURVATURE of their mean,
+    so the knee out of triode keeps the channel's gds. The last point keeps the ratio of the one before.
+    """
+    result = np.array(channel, dtype=float)
+    steps = np.diff(vds)
+    slopes = np.diff(current, axis=-2) / steps[:, None]
+    back, fore = slopes[..., :-1, :], slopes[..., 1:, :]
+    before, after = steps[:-1, None], steps[1:, None]
+    central = (after * back + before * fore) / (before + after)
+    smooth = (np.abs(fore - back) <= CURVATURE * np.abs(central)) & (central > 0)
+    smooth[..., 0, :] = False
+    inner = result[..., 1:-1, :]
+    inner[smooth] = central[smooth]
+    result[..., 1:-1, :] = inner
+    ratio = result[..., -2, :] / np.maximum(channel[..., -2, :], np.finfo(float).tiny)
+    result[..., -1, :] = np.where(smooth[..., -1, :], channel[..., -1, :] * ratio, channel[..., -1, :])
+    return result
+
+
 def collect(folder, device):
     """Arrays of shape (widths, lengths, vsb, vds, vgs) for every recorded quantity."""
     sign = grid.DEVICES[device]
     vgs, vds = grid.vgs_axis(), grid.vds_axis()
     shape = (len(grid.WIDTHS), len(grid.lengths()), len(grid.VSB), len(vds), len(vgs))
     table = {quantity: np.zeros(shape) for quantity in grid.QUANTITIES}
+    names = ["v(g)", "v(d)", "v(b)"]
+    for width in grid.WIDTHS:
+        for length in grid.lengths():
+            name = grid.instance(width, length)
+            count = grid.segments(length)
+            for segment in range(count):
+                extra = (grid.TERMINAL,) if segment == count - 1 else ()
+                names += [saved_name(name, segment, device, quantity) for quantity in grid.QUANTITIES + extra]
     for index_vsb, vsb in enumerate(grid.VSB):
-        path = Path(folder) / f"vsb{index_vsb}.raw"
-        plot = spice.read_raw(path)[0]
+        plot, path = read_sweeps(folder, index_vsb, names)
         expected_g = np.tile(sign * vgs, len(vds))
         expected_d = np.repeat(sign * vds, len(vgs))
         for name, expected in (("v(g)", expected_g), ("v(d)", expected_d)):
-            values = plot.get(name)
-            if values is None or values.shape != expected.shape or not np.allclose(values, expected, atol=1e-6):
+            values = plot[name]
+            if values.shape != expected.shape or not np.allclose(values, expected, atol=1e-6):
                 raise spice.SpiceError(f"{path}: the sweep of {name} is not the grid's")
         if not np.allclose(plot["v(b)"], -sign * vsb, atol=1e-6):
             raise spice.SpiceError(f"{path}: the bulk is not at VSB = {vsb}")
         for index_w, width in enumerate(grid.WIDTHS):
             for index_l, length in enumerate(grid.lengths()):
                 name = grid.instance(width, length)
-                segments = []
-                for segment in range(grid.segments(length)):
-                    values = {}
-                    for quantity in grid.QUANTITIES:
-                        key = f"@n.x{name}_{segment}.{grid.model_name(device)}[{quantity}]"
-                        values[quantity] = np.abs(vector(plot, key, path))
-                    segments.append(values)
-                values = segments[0] if len(segments) == 1 else stack_small_signal(segments)
+                count = grid.segments(length)
+                segments = [{quantity: np.abs(plot[saved_name(name, segment, device, quantity)])
+                             for quantity in grid.QUANTITIES} for segment in range(count)]
+                values = segments[0] if count == 1 else stack_small_signal(segments)
                 for quantity in grid.QUANTITIES:
                     table[quantity][index_w, index_l, index_vsb] = \
                         np.abs(values[quantity]).reshape(len(vds), len(vgs))
+                # The model gives the drain segment's currents in the sense of its channel current
+                drain = plot[saved_name(name, count - 1, device, grid.TERMINAL)] * \
+                    np.sign(plot[saved_name(name, count - 1, device, "ids")])
+                terminal = drain.reshape(len(vds), len(vgs))
+                table["gds"][index_w, index_l, index_vsb] = output_conductance(
+                    table["gds"][index_w, index_l, index_vsb], terminal, vds)
     return table
 
 

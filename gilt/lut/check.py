@@ -1,25 +1,40 @@
 """Cross-check of the lookup tables against fresh ngspice .op, .ac and .noise runs."""
 
 import argparse
+import csv
 import math
 import re
 import sys
 import time
+import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
 
 from gilt import checks, spice
 from gilt.lut import grid
-from gilt.lut.lookup import LUT_DIR, lookup
+from gilt.lut.lookup import LUT_DIR, lookup, table
 
 LIMIT_PCT = 5.0
 LOW_FREQUENCY = 1e-3
-QUANTITIES = ("ids", "gm", "sid", "sfl", "vn_thermal", "vn_flicker_1hz")
+QUANTITIES = ("ids", "gm", "gds", "sid", "sfl", "vn_thermal", "vn_flicker_1hz")
+FIGURES = ("id_op", "gm_ac", "gds_ac", "s_low", "s_high")
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 MISSES = CASES / "lutcheck_misses.csv"
 KEY = ("corner", "temp", "point", "quantity")
+PLACEHOLDER = "reason pending"
+
+# RANDOM POINTS
+SEED = 1211
+RANDOM_COUNT = 8                # per device, corner and temperature
+DRAW_LIMIT = 200                # draws per device, corner and temperature
+CURRENT_MIN = 1e-9              # finger drain current in the table, A
+
+
+class DrawError(RuntimeError):
+    """Random points that cannot be drawn inside the limits."""
 
 
 @dataclass(frozen=True)
@@ -46,6 +61,46 @@ POINTS = (
     Point("p_between", "sg13_lv_pmos", 1, 0.13, 0.325, 0.1, vgs=0.57),
     Point("p_stack", "sg13_lv_pmos", 10, 60, 0.5, 0.0, vgs=0.51),
 )
+
+
+def generator(device, corner, temp, seed=SEED):
+    """A generator of its own for each device, corner and temperature, so that no draw depends on another."""
+    return np.random.default_rng([seed, zlib.crc32(f"{device} {corner} {temp}".encode())])
+
+
+def draw(directory=LUT_DIR, seed=SEED, count=RANDOM_COUNT, devices=tuple(grid.DEVICES), corners=grid.CORNERS,
+         temps=grid.TEMPS, limit=DRAW_LIMIT, widths=grid.WIDTHS, lengths=None, current_min=CURRENT_MIN):
+    """Random off-grid points as (corner, temp, point), count of them at each device, corner and temperature.
+
+    Returns the points and the number of draws, rejected ones included.
+    """
+    lengths = grid.lengths() if lengths is None else lengths
+    points, tried = [], 0
+    for device in devices:
+        letter = device.split("_")[-1][0]
+        for corner in corners:
+            for temp in temps:
+                axes = table(device, corner, temp, str(directory))
+                rng = generator(device, corner, temp, seed)
+                kept = []
+                for _ in range(limit):
+                    if len(kept) == count:
+                        break
+                    tried += 1
+                    width = float(widths[rng.integers(len(widths))])
+                    length = float(lengths[rng.integers(len(lengths))])
+                    vds = round(float(rng.uniform(grid.VDS_MIN, grid.VMAX)), 4)
+                    vsb = round(float(rng.uniform(axes.vsb[0], axes.vsb[-1])), 4)
+                    vgs = round(float(rng.uniform(axes.vgs[0], axes.vgs[-1])), 4)
+                    current = axes.at(width, length, vds, vsb, vgs=vgs)["ids"]
+                    if current >= current_min:
+                        label = f"r_{letter}{len(kept):02d}"
+                        kept.append((corner, temp, Point(label, device, width, length, vds, vsb, vgs=vgs)))
+                if len(kept) < count:
+                    raise DrawError(f"only {len(kept)} of {count} random points of {device} at {corner}, {temp} C "
+                                    f"carry {current_min:g} A or more after {limit} draws")
+                points += kept
+    return points, tried
 
 
 def deck(point, corner, temp, vgs, high_frequency):
@@ -80,25 +135,37 @@ def deck(point, corner, temp, vgs, high_frequency):
         "setplot noise3",
         "let s_high = onoise_spectrum[0] * onoise_spectrum[0]",
         "print s_high",
+        "alter vg ac = 0",
+        "alter vd ac = 1",
+        "ac lin 1 1 1",
+        "let gds_ac = -real(i(vd))",
+        "print gds_ac",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-PRINTED = re.compile(r"^(id_op|gm_ac|s_low|s_high) = ([-+0-9.eE]+)\s*$")
+PRINTED = re.compile(rf"^({'|'.join(FIGURES)}) = (\S+)$")
 
 
 def parse(log_path, deck_path):
+    try:
+        text = Path(log_path).read_text(errors="replace")
+    except FileNotFoundError:
+        raise spice.SpiceError("the run left no log", deck_path, log_path) from None
     values = {}
-    for line in Path(log_path).read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = PRINTED.match(line.strip())
         if match:
             try:
-                values[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
-                raise spice.SpiceError(f"cannot read '{line.strip()}'", deck_path, log_path) from None
-    missing = [name for name in ("id_op", "gm_ac", "s_low", "s_high") if name not in values]
+                value = math.nan
+            if not math.isfinite(value):
+                raise spice.SpiceError(f"cannot read '{line.strip()}'", deck_path, log_path)
+            values[match.group(1)] = value
+    missing = [name for name in FIGURES if name not in values]
     if missing:
         raise spice.SpiceError(f"the run printed no {', '.join(missing)}", deck_path, log_path)
     return values
@@ -112,13 +179,13 @@ def simulated(values, high_frequency):
     gm = values["gm_ac"]
     if sid <= 0 or sfl <= 0 or gm <= 0:
         raise spice.SpiceError(f"noise split gave sid {sid:.3g}, sfl {sfl:.3g}, gm {gm:.3g}")
-    return {"ids": values["id_op"], "gm": gm, "sid": sid, "sfl": sfl,
+    return {"ids": values["id_op"], "gm": gm, "gds": values["gds_ac"], "sid": sid, "sfl": sfl,
             "vn_thermal": math.sqrt(sid) / gm, "vn_flicker_1hz": math.sqrt(sfl) / gm}
 
 
 def listed_misses(path=MISSES):
     """Known misses: (corner, temp, point, quantity) -> reason."""
-    return checks.listed_misses(path, KEY)
+    return checks.listed_misses(path, KEY, required=True)
 
 
 def judge(rows, misses, limit=LIMIT_PCT):
@@ -126,61 +193,96 @@ def judge(rows, misses, limit=LIMIT_PCT):
 
 
 def run_check(directory=LUT_DIR, out=Path("build/lutcheck"), corners=grid.CORNERS, temps=grid.TEMPS,
-              points=POINTS):
+              points=POINTS, random=()):
+    """Rows of table against simulation: the fixed points at every corner and temperature, then the random ones."""
     out = Path(out)
-    jobs, plans = [], []
-    for corner in corners:
-        for temp in temps:
-            for point in points:
-                if point.gm_id is not None:
-                    vgs = lookup(point.device, corner, temp, point.width, point.length, point.vds,
-                                 point.vsb, gm_id=point.gm_id, directory=directory)["vgs"]
-                else:
-                    vgs = point.vgs
-                table = lookup(point.device, corner, temp, point.width, point.length, point.vds,
-                               point.vsb, vgs=vgs, directory=directory)
-                high = table["ft"] / 5
-                folder = out / "runs" / f"{point.label}_{corner}_{temp}"
-                jobs.append(spice.Job(folder, deck(point, corner, temp, vgs, high), (), "check.sp"))
-                plans.append((corner, temp, point, vgs, table, high))
+    plans = [(corner, temp, point, "fixed") for corner in corners for temp in temps for point in points]
+    plans += [(corner, temp, point, "random") for corner, temp, point in random]
+    jobs, details = [], []
+    for corner, temp, point, kind in plans:
+        if point.gm_id is not None:
+            vgs = lookup(point.device, corner, temp, point.width, point.length, point.vds,
+                         point.vsb, gm_id=point.gm_id, directory=directory)["vgs"]
+        else:
+            vgs = point.vgs
+        expected = lookup(point.device, corner, temp, point.width, point.length, point.vds,
+                          point.vsb, vgs=vgs, directory=directory)
+        high = expected["ft"] / 5
+        folder = out / "runs" / f"{point.label}_{corner}_{temp}"
+        jobs.append(spice.Job(folder, deck(point, corner, temp, vgs, high), (), "check.sp"))
+        details.append((vgs, expected, high))
     spice.run_many(jobs)
+
     rows = []
-    for job, (corner, temp, point, vgs, table, high) in zip(jobs, plans):
+    for job, (corner, temp, point, kind), (vgs, expected, high) in zip(jobs, plans, details):
         values = parse(job.folder / "check.log", job.folder / "check.sp")
         simulation = simulated(values, high)
         for quantity in QUANTITIES:
-            rows.append({"corner": corner, "temp": temp, "point": point.label, "device": point.device,
-                         "width_um": point.width, "length_um": point.length, "vds": point.vds,
-                         "vsb": point.vsb, "vgs": round(vgs, 5), "quantity": quantity,
-                         "table": table[quantity], "simulated": simulation[quantity],
-                         "error_pct": checks.error_pct(table[quantity], simulation[quantity])})
+            rows.append({"corner": corner, "temp": temp, "point": point.label, "kind": kind,
+                         "device": point.device, "width_um": point.width, "length_um": point.length,
+                         "vds": point.vds, "vsb": point.vsb, "vgs": round(vgs, 5), "quantity": quantity,
+                         "table": expected[quantity], "simulated": simulation[quantity],
+                         "error_pct": checks.error_pct(expected[quantity], simulation[quantity])})
     return rows
+
+
+def write_misses(rows, path):
+    """Rows over the limit in the format of the listed-miss file; new ones get a placeholder reason."""
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(KEY + ("reason",))
+        for row in rows:
+            if row["status"] != "pass":
+                writer.writerow([row[name] for name in KEY] + [row["reason"] or PLACEHOLDER])
+
+
+def bias(row):
+    return (f"{row.device} W {row.width_um:g} um L {row.length_um:g} um, VGS {row.vgs:.4f} V, "
+            f"VDS {row.vds:.4f} V, VSB {row.vsb:.4f} V")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Cross-check the lookup tables against ngspice.")
     parser.add_argument("--lut", default=str(LUT_DIR))
     parser.add_argument("--out", default="build/lutcheck")
+    parser.add_argument("--write-misses", metavar="PATH",
+                        help="write the rows over the limit as CSV in the format of the listed-miss file")
     args = parser.parse_args(argv)
     start = time.time()
-    rows = judge(run_check(args.lut, args.out), listed_misses())
+    random, tried = draw(args.lut)
+    misses = listed_misses()
+    rows = judge(run_check(args.lut, args.out, random=random), misses)
+    stale = checks.stale(rows, misses, KEY)
     frame = pd.DataFrame(rows)
     Path(args.out).mkdir(parents=True, exist_ok=True)
     frame.to_csv(Path(args.out) / "lutcheck.csv", index=False)
+    if args.write_misses:
+        write_misses(rows, args.write_misses)
+
+    # SUMMARY
     print("worst error per quantity (table against simulation):")
     for quantity, row in checks.worst(rows).items():
         print(f"  {quantity:15s} {row['error_pct']:+7.2f} %  {row['point']} at {row['corner']}, {row['temp']} C")
     listed = frame[frame.status == "listed"]
     for _, row in listed.iterrows():
         print(f"  listed miss: {row.point} {row.quantity} at {row.corner}, {row.temp} C: "
-              f"{row.error_pct:+.2f} % ({row.reason})")
+              f"{row.error_pct:+.2f} % ({bias(row)}; {row.reason})")
     missed = frame[frame.status == "miss"]
     for _, row in missed.iterrows():
-        print(f"  MISS: {row.point} {row.quantity} at {row.corner}, {row.temp} C: {row.error_pct:+.2f} %")
-    print(f"lutcheck: {frame.point.nunique()} points at {frame.groupby(['corner', 'temp']).ngroups} "
-          f"corner-temperature pairs, {len(frame)} comparisons, {len(missed)} misses over {LIMIT_PCT:g} %, "
-          f"{len(listed)} listed, {(time.time() - start) / 60:.1f} min")
-    return 1 if len(missed) else 0
+        print(f"  MISS: {row.point} {row.quantity} at {row.corner}, {row.temp} C: {row.error_pct:+.2f} % "
+              f"({bias(row)})")
+    for corner, temp, point, quantity in stale:
+        print(f"  STALE: {point} {quantity} at {corner}, {temp} C is listed but within {LIMIT_PCT:g} % or not run")
+    judged = frame.drop_duplicates(["corner", "temp", "point"]).kind.value_counts()
+    print(f"lutcheck: {len(POINTS)} fixed points at {len(grid.CORNERS) * len(grid.TEMPS)} corner-temperature "
+          f"pairs and {len(random)} random points kept of {tried} drawn (seed {SEED}, {RANDOM_COUNT} per device, "
+          f"corner and temperature); {judged.get('fixed', 0)} fixed and {judged.get('random', 0)} random "
+          f"judged, {len(frame)} comparisons, {len(missed)} misses over {LIMIT_PCT:g} %, {len(listed)} listed, "
+          f"{len(stale)} stale listed rows, "
+          f"{(time.time() - start) / 60:.1f} min")
+    if args.write_misses:
+        print(f"rows over the limit written to {args.write_misses}")
+    return 1 if len(missed) or stale else 0
 
 
 if __name__ == "__main__":

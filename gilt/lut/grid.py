@@ -10,19 +10,26 @@ LENGTHS = (0.13, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0, 10.0)  # single devices, um
 SEGMENT = 10.0                                        # stacks are series segments of this length
 STACKS = (2, 4, 6)
 VGS_STEP = 0.02
-VDS_STEP = 0.05
+VDS_MIN = 0.05                                        # lowest VDS above zero that the lookup accepts
+# VDS sweeps (start, stop, step): zero for switches, 25 mV steps where devices leave triode, then 50 mV
+VDS_SWEEPS = ((0.0, 0.0, 0.05), (0.05, 0.3, 0.025), (0.35, 1.2, 0.05))
 VSB = tuple(np.round(np.arange(0.0, 1.0001, 0.2), 3))
 VMAX = 1.2
 
 QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "ige", "sid", "sfl", "vdss")
+TERMINAL = "ide"                                      # drain terminal current, saved at the drain segment
 
 
 def vgs_axis():
     return np.round(np.arange(0.0, VMAX + 1e-9, VGS_STEP), 4)
 
 
+def sweep_points(start, stop, step):
+    return np.round(np.arange(start, stop + 1e-9, step), 4)
+
+
 def vds_axis():
-    return np.round(np.arange(0.0, VMAX + 1e-9, VDS_STEP), 4)
+    return np.concatenate([sweep_points(*sweep) for sweep in VDS_SWEEPS])
 
 
 def lengths():
@@ -65,24 +72,28 @@ def deck(device, corner, temp):
                 label = f"x{name}_{index}"
                 lines.append(f"{label} {nodes[index + 1]} g {nodes[index]} b {device} "
                              f"w={width:g}u l={seg_length:g}u ng=1")
-                for quantity in QUANTITIES:
-                    saves.append(f"@{model_name(device)}[{quantity}]".replace(
-                        "@", f"@n.{label}."))
+                for quantity in QUANTITIES + ((TERMINAL,) if index == count - 1 else ()):
+                    saves.append(f"@n.{label}.{model_name(device)}[{quantity}]")
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("set filetype=binary")
     lines.append("save v(g) v(d) v(b)")
     for start in range(0, len(saves), 40):
         lines.append("save " + " ".join(saves[start:start + 40]))
-    vg_stop, vd_stop = sign * VMAX, sign * VMAX
     for index, vsb in enumerate(VSB):
         lines.append(f"alter vb dc = {-sign * vsb:g}")
-        lines.append(f"dc vg 0 {vg_stop:g} {sign * VGS_STEP:g} vd 0 {vd_stop:g} {sign * VDS_STEP:g}")
-        lines.append(f"write vsb{index}.raw")
-        lines.append("destroy all")
+        for part, (start, stop, step) in enumerate(VDS_SWEEPS):
+            lines.append(f"dc vg 0 {sign * VMAX:g} {sign * VGS_STEP:g} "
+                         f"vd {sign * start + 0.0:g} {sign * stop + 0.0:g} {sign * step:g}")
+            lines.append(f"write {raw_name(index, part)}")
+            lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def raw_name(index_vsb, part):
+    return f"vsb{index_vsb}_{part}.raw"
+
+
 def outputs():
-    return tuple(f"vsb{index}.raw" for index in range(len(VSB)))
+    return tuple(raw_name(index, part) for index in range(len(VSB)) for part in range(len(VDS_SWEEPS)))

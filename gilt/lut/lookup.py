@@ -74,7 +74,7 @@ class Table:
                 self.data = {key: data[key] for key in data.files}
         except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
             raise TableError(f"lookup table {path} cannot be read: {error}") from None
-        needed = ("widths", "lengths", "vsb", "vds", "vgs", "temp") + grid.QUANTITIES
+        needed = ("device", "corner", "temp", "widths", "lengths", "vsb", "vds", "vgs") + grid.QUANTITIES
         missing = [key for key in needed if key not in self.data]
         if missing:
             raise TableError(f"lookup table {path} lacks {', '.join(missing)}")
@@ -84,14 +84,26 @@ class Table:
         self.vsb = self.data["vsb"].astype(float)
         self.vds = self.data["vds"].astype(float)
         self.vgs = self.data["vgs"].astype(float)
+        self.device = str(self.data["device"])
+        self.corner = str(self.data["corner"])
         self.temp = float(self.data["temp"])
+        for name in ("widths", "lengths", "vsb", "vds", "vgs"):
+            axis = np.asarray(self.data[name], dtype=float)
+            if axis.ndim != 1 or len(axis) < 2 or not np.all(np.isfinite(axis)) or np.any(axis < 0) \
+                    or np.any(np.diff(axis) <= 0):
+                raise TableError(f"lookup table {path} is bad: its {name} axis does not rise from zero or "
+                                 f"above in distinct steps")
         shape = (len(self.widths), len(self.lengths), len(self.vsb), len(self.vds), len(self.vgs))
+        conducting = self.vds > 0
         for quantity in grid.QUANTITIES:
             values = self.data[quantity]
             if values.shape != shape:
-                raise TableError(f"lookup table {path}: {quantity} has shape {values.shape}, not {shape}")
+                raise TableError(f"lookup table {path} is bad: {quantity} has shape {values.shape}, not {shape}")
             if not np.all(np.isfinite(values)):
-                raise TableError(f"lookup table {path}: {quantity} holds values that are not finite")
+                raise TableError(f"lookup table {path} is bad: {quantity} holds values that are not finite")
+            if np.any(values < 0) or not np.all(values[:, :, :, conducting, :] > 0):
+                raise TableError(f"lookup table {path} is bad: {quantity} holds values that are negative, or "
+                                 f"zero where VDS is above zero, where the table stores magnitudes")
         self.logs = {quantity: np.log(np.maximum(self.data[quantity].astype(float), FLOOR))
                      for quantity in grid.QUANTITIES}
 
@@ -99,6 +111,11 @@ class Table:
         """Every quantity along the VGS axis at one VDS and VSB, interpolated in log."""
         index_w = _index(self.widths, width, "finger width (um)")
         index_l = _index(self.lengths, length, "L (um)")
+        lowest = self.vds[1] if self.vds[0] == 0 else self.vds[0]
+        if 0 < vds < lowest - TOLERANCE:
+            raise OffGridError(f"VDS {vds:g} V lies below {lowest:g} V, the lowest VDS above zero that the "
+                               f"table covers (the drain current vanishes at VDS = 0, so nothing between is "
+                               f"interpolated)")
         low_s, weight_s = _bracket(self.vsb, vsb, "VSB")
         low_d, weight_d = _bracket(self.vds, vds, "VDS")
         result = {}
@@ -214,7 +231,12 @@ def table(device, corner, temp, directory=str(LUT_DIR)):
         raise OffGridError(f"corner '{corner}' is not characterised ({', '.join(grid.CORNERS)})")
     if temp not in grid.TEMPS:
         raise OffGridError(f"temperature {temp} C is not characterised ({', '.join(map(str, grid.TEMPS))})")
-    return Table(table_path(directory, device, corner, temp))
+    result = Table(table_path(directory, device, corner, temp))
+    held = (result.device, result.corner, result.temp)
+    if held != (device, corner, temp):
+        raise TableError(f"lookup table {result.path} is bad: it holds {' '.join(map(str, held))}, not "
+                         f"{device} {corner} {temp}")
+    return result
 
 
 def lookup(device, corner, temp, width, length, vds, vsb, *, gm_id=None, vgs=None, ids=None,

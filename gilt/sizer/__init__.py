@@ -1,6 +1,7 @@
 """Device sizing from gm/ID, L and ID, and switch sizing from on-resistance."""
 
 import math
+import warnings
 from dataclasses import asdict, dataclass
 
 from gilt.lut import grid
@@ -9,10 +10,15 @@ from gilt.lut.lookup import LUT_DIR, lookup
 MAX_FINGERS = 64      # more fingers than this is a different placement problem
 MIN_FRACTION = 0.5    # a request below half a finger of the narrowest width cannot be met
 ROUNDING = 0.05       # finger rounding that moves the current density by less than this is taken widest-first
+GM_ID_SHIFT = 0.05    # a rounding that moves gm/ID by more than this is warned of
 
 
 class SizingError(ValueError):
     """A request that no characterised finger width and count can meet."""
+
+
+class RoundingWarning(UserWarning):
+    """Whole fingers that move gm/ID away from the request by more than GM_ID_SHIFT."""
 
 
 @dataclass
@@ -42,6 +48,7 @@ class Sized:
     vdss: float = None        # V, drain saturation voltage from the table
     requested_gm_id: float = None
     ron: float = None         # ohm, switches
+    warning: str = None       # set when the whole fingers move gm/ID by more than GM_ID_SHIFT
 
     @property
     def width(self):
@@ -84,8 +91,9 @@ def size(name, device, gm_id, length, drain_current, vds, vsb, corner="tt", temp
             continue
         if count > MAX_FINGERS:
             continue
+        # Within the rounding limit the widest finger wins, past it the least rounding
         error = abs(count / exact - 1)
-        choices.append((error > ROUNDING, -width, error, count, width))
+        choices.append((error > ROUNDING, error if error > ROUNDING else -width, count, width))
     if not choices:
         narrow = lookup(device, corner, temp, min(widths), length, vds, vsb, gm_id=gm_id, directory=directory)
         exact = drain_current / narrow["ids"]
@@ -99,13 +107,27 @@ def size(name, device, gm_id, length, drain_current, vds, vsb, corner="tt", temp
                      directory)
 
 
+def rounding_warning(name, requested, achieved, fingers, width):
+    """The warning for a gm/ID moved by the finger rounding, or None within GM_ID_SHIFT."""
+    if requested is None:
+        return None
+    shift = achieved / requested - 1
+    if abs(shift) <= GM_ID_SHIFT:
+        return None
+    return (f"{name}: {fingers} fingers of {width:g} um give gm/ID {achieved:.4g} /V for the {requested:.4g} /V "
+            f"asked ({100 * shift:+.1f} %, more than {100 * GM_ID_SHIFT:g} %)")
+
+
 def _complete(name, device, corner, temp, width, count, length, vds, vsb, drain_current, gm_id, directory):
     finger = lookup(device, corner, temp, width, length, vds, vsb, ids=drain_current / count,
                     directory=directory)
     figures = _scaled(finger, count)
     figures["gm"] = finger["gm_id"] * drain_current
+    warning = rounding_warning(name, gm_id, finger["gm_id"], count, width)
+    if warning:
+        warnings.warn(warning, RoundingWarning, stacklevel=3)
     return Sized(name, device, "gm_id", corner, temp, width, count, length, vds, vsb, finger["vgs"],
-                 gm_id=finger["gm_id"], vdss=finger["vdss"], requested_gm_id=gm_id, **figures)
+                 gm_id=finger["gm_id"], vdss=finger["vdss"], requested_gm_id=gm_id, warning=warning, **figures)
 
 
 def switch_bias(device, signal, supply):

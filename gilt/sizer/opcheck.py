@@ -190,9 +190,12 @@ def main(argv=None):
         print(shown.to_string(index=False, float_format=lambda value: f"{value:.4g}"))
     for quantity, row in checks.worst(rows).items():
         print(f"worst {quantity}: {row['error_pct']:+.2f} % ({row['name']} at {row['corner']}, {row['temp']} C)")
+    warned = [sized for sized in devices if sized.warning]
+    for sized in warned:
+        print(f"rounding warning at {sized.corner}, {sized.temp} C: {sized.warning}")
     missed = frame[frame.status == "miss"]
     print(f"opcheck: {len(devices)} sized devices, {len(frame)} comparisons, {len(missed)} misses over "
-          f"{LIMIT_PCT:g} %, {int((frame.status == 'listed').sum())} listed")
+          f"{LIMIT_PCT:g} %, {int((frame.status == 'listed').sum())} listed, {len(warned)} rounding warnings")
     if len(missed):
         print(f"opcheck FAILED: {missed.name.nunique()} sized devices differ from ngspice by more than "
               f"{LIMIT_PCT:g} %")

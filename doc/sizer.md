@@ -8,6 +8,11 @@ the fewest fingers. Otherwise the width with the least rounding wins. VGS is the
 current, and the predicted gm is the table's gm/ID at that point times the drain current. Stacks of 20, 40
 and 60 um are sized the same way.
 
+Whole fingers can move gm/ID away from the request, most of all when the current is near one finger's worth.
+Where the result is more than 5 % from the gm/ID asked, the record carries a `warning` that names the
+fingers, both figures and the shift, the sizer raises a Python `RoundingWarning` with the same text, and
+`make opcheck` prints it as a rounding warning.
+
 A switch is sized for on-resistance instead. The gate is at the supply (NMOS) or at ground (PMOS), the
 signal level sets VGS and VSB, and the least total width whose 1/gds at VDS = 0 meets the limit is taken.
 
@@ -15,6 +20,7 @@ signal level sets VGS and VSB, and the least total width whose 1/gds at VDS = 0 
 |---|---|---|
 | fingers | 64 at most | beyond that the device is a placement problem of its own |
 | narrowest request | half a finger of 1 um | below it the finger would run far from the requested density |
+| gm/ID moved by rounding | 5 % | beyond it the record and the output carry a warning |
 
 Requests off the table raise the lookup's `OffGridError`, and a request that no width and count can meet
 raises `SizingError`.
