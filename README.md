@@ -57,19 +57,21 @@ its name and the time, from which `.ci/run` prints the minutes of every step, an
 | step | minutes, 8 cores (measured) | minutes, 2 cores (estimated) |
 |---|---|---|
 | install | 0.9 | 0.9 |
-| lookup tables | 3.0 | 12 |
-| pytest (one process) | 7.0 | 7 |
-| lutcheck, opcheck, sizes | 0.4 | 0.6 |
-| ampcheck (one process) | 2.3 | 2.3 |
+| lookup tables | 3.5 | 15 |
+| pytest (one process) | 7.3 | 7.3 |
+| lutcheck, opcheck, sizes | 0.5 | 1.0 |
+| ampcheck (one process) | 2.0 | 2.0 |
 | study | 0.1 | 0.1 |
-| signoff, with the benches at 15 points and the chop bench's 120 mismatch runs | 21.2 | 80 |
-| total | 34.8 | 103 |
+| signoff, with the benches at 15 points and the chop bench's 120 mismatch runs | 19.9 | 80 |
+| total | 34.2 | 106 |
 
-The 8-core column is the CI run of commit 9eee2c5 on a clean clone on this machine, with no other job
+The 8-core column is the CI run of commit 4b013a3 on a clean clone on this machine, with no other job
 running. pytest and ampcheck run one ngspice process at a time, so two cores do not slow them. The
-2-core column is not measured. For the tables it halves the 24 CPU-minutes (user time) of
-`python -m gilt.lut.build` on commit 9eee2c5, timed alone on this machine in 3.3 minutes. For signoff it
-halves the 159 minutes that the ngspice runs of that CI run took one by one (from the times of each run
-folder's deck and log): 130 for the chop bench, 17 for ac, 7 for startup, 4 for loop, 2 for noise and 0.5
-for op. On two cores the whole would overrun the 60-minute limit of CI by far; the chop bench's 120 runs
-and their reruns on a time step (design review R25) take most of it.
+2-core column is not measured. For the tables it halves 30 CPU-minutes, 59 CPU-seconds (user time) a table
+as timed for four of them with `python -m gilt.lut.build` on this commit's deck, 25 % more than before the
+VDS axis was refined. For the cross-checks it halves the 1.4 CPU-minutes (user and system time) of
+`make lutcheck` with its 240 random points. For signoff it halves the 159 minutes that the ngspice runs of the CI run of commit 9eee2c5
+took one by one (from the times of each run folder's deck and log): 130 for the chop bench, 17 for ac, 7
+for startup, 4 for loop, 2 for noise and 0.5 for op. On two cores the whole would overrun the 60-minute
+limit of CI by far; the chop bench's 120 runs and their reruns on a time step (design review R25) take most
+of it.

@@ -74,12 +74,12 @@ nothing fails is stale and fails too.
 | quantity | worst error | where |
 |---|---|---|
 | ID | −2.51 % | random PMOS 2 um by 2 um at VDS 63 mV, sf, 27 °C |
-| gm | +3.78 % | random NMOS 10 um by 40 um, sf, 100 °C |
+| gm | +3.78 % | random NMOS 2 um by 60 um at VDS 173 mV, sf, 100 °C |
 | gds | −9.76 % | random PMOS 10 um by 60 um at VDS 317 mV, sf, 0 °C (listed miss) |
 | sid | −7.37 % | NMOS 1 um by 0.13 um at VGS 0.75 V, ff, 0 °C (listed miss) |
 | sfl | −4.12 % | random PMOS 2 um by 2 um at VDS 63 mV, sf, 27 °C |
-| thermal, input-referred | −4.32 % | random NMOS 10 um by 40 um, sf, 100 °C |
-| 1/f, input-referred | −3.72 % | random NMOS 10 um by 40 um, sf, 100 °C |
+| thermal, input-referred | −4.32 % | random NMOS 2 um by 60 um, sf, 100 °C |
+| 1/f, input-referred | −3.72 % | random NMOS 2 um by 60 um, sf, 100 °C |
 
 With the VDS axis of 50 mV steps alone, the same points missed by up to −5.74 % on ID and −5.93 % on gm,
 all between 55 and 135 mV, and the 60 um PMOS stack missed gds by 9 to 18 % at every corner at 100 °C and a
@@ -96,9 +96,11 @@ VDS moved to the nearest step five of them fall within 5 % and two stay at +5.5 
 60 um PMOS stack at 4.2 nA and 100 °C misses `sid` by 5.37 %, with VSB between steps; at the nearest VGS
 and VSB step it is −2.9 %.
 
-Figures from `make lutcheck` on the tables of `make lut` in the CI run of commit XXXXXXX, and Rs·W from the
-CI run of commit 7f15962. In that run, on a machine of 8 cores that other jobs shared, the tables took
-XXX min and the check XXX min.
+Figures from `make lutcheck` on the tables of `make lut` in the CI run of commit 4b013a3, and Rs·W from the
+CI run of commit 7f15962. The figures of the coarser axis come from the same check run on the tables of
+commit bd257c7, and the step figures of the listed misses from single-device runs of the same deck with
+VDS, or VGS and VSB, moved to the nearest step. In the CI run of commit 4b013a3, on a machine of 8 cores
+with no other job, the tables took 3.5 min and the check 0.3 min.
 
 ## Charts
 

@@ -41,7 +41,12 @@ L from 0.13 to 10 um, a 40 um NMOS stack, a 60 um PMOS stack and two switches.
 | gm | −1.21 % | the same device |
 | gds (switch) | +0.33 % | chopper PMOS, ss, 0 °C |
 
-Figures from `make opcheck` in the CI run of commit 7f15962: 81 sized devices, 146 comparisons, no miss.
+Figures from `make opcheck` in the CI run of commit 4b013a3: 81 sized devices, 146 comparisons, no miss,
+the same worst errors as before the VDS axis was refined. Seven requests of the case set move gm/ID by 5.3
+to 16.2 % through whole fingers and are printed as rounding warnings: n_strong_short at tt, ss and sf,
+n_moderate at sf, p_weak at ss and p_strong_short at ff and fs. A run of `make opcheck` on the same tables
+with the widest width taken past 5 %, as the sizer did before, gave eleven, p_strong_short at fs, 100 °C
+by 32 %.
 In the same run the provisional pair, 4 fingers of 10 um by 10 um at 400 nA, runs at gm/ID 29 at tt, 27 °C,
 and the chopper NMOS of 1 um by 0.13 um has 2.14 kΩ at 0.35 V at ss, 0 °C.
 
