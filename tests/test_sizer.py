@@ -204,3 +204,12 @@ def test_failed_run_is_not_a_pass(tmp_path):
     log.write_text("id_op = 4e-7\n")
     with pytest.raises(Exception, match="g_ac"):
         opcheck.parse(log, tmp_path / "check.sp")
+
+
+@pytest.mark.parametrize("text, message", [("id_op = 1e-6\n", "printed no g_ac"),
+                                           ("id_op = 1e-6\ng_ac = 2.0.0e-5\n", "cannot read")])
+def test_opcheck_log_without_a_figure_or_with_a_garbled_one_fails(tmp_path, text, message):
+    log = tmp_path / "check.log"
+    log.write_text(text)
+    with pytest.raises(opcheck.spice.SpiceError, match=message):
+        opcheck.parse(log, tmp_path / "check.sp")

@@ -69,3 +69,23 @@ def test_garbled_raw_fails(tmp_path):
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="missing"):
         spice.read_raw(tmp_path / "none.raw")
+
+
+# PRINTED VALUES
+def test_printed_values_are_read(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: * test\nid_op = 1.25e-06\n@n.x1.nsg13_lv_nmos[gm] = 3e-05\nngspice done\n")
+    assert spice.printed(log) == {"id_op": 1.25e-06, "@n.x1.nsg13_lv_nmos[gm]": 3e-05}
+
+
+@pytest.mark.parametrize("text", ["1.2.3e-6", "nan", "-inf"])
+def test_printed_value_that_is_not_a_finite_number_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(f"id_op = 1e-6\ng_ac = {text}\n")
+    with pytest.raises(spice.SpiceError, match=f"cannot read 'g_ac = {text}'"):
+        spice.printed(log)
+
+
+def test_printed_values_of_a_missing_log_fail(tmp_path):
+    with pytest.raises(spice.SpiceError, match="log is missing"):
+        spice.printed(tmp_path / "absent.log")

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -128,29 +127,12 @@ def input_noise(corner, temp, netlist, design, out, frequency=1e3):
     return values
 
 
-PRINTED = re.compile(r"^(\S+) = (\S+)$")
-
-
 def parse(log):
     """Values that ngspice printed as `name = value`; a printed value that is not a finite number fails."""
-    path = Path(log)
     try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise CheckError(f"{path} is missing") from None
-    values = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise CheckError(f"{path}: cannot read '{line.strip()}'")
-        values[match.group(1)] = value
-    return values
+        return spice.printed(log)
+    except spice.SpiceError as error:
+        raise CheckError(str(error)) from None
 
 
 def listed_misses(path=MISSES):

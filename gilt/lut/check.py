@@ -3,7 +3,6 @@
 import argparse
 import csv
 import math
-import re
 import sys
 import time
 import zlib
@@ -146,25 +145,8 @@ def deck(point, corner, temp, vgs, high_frequency):
     return "\n".join(lines) + "\n"
 
 
-PRINTED = re.compile(rf"^({'|'.join(FIGURES)}) = (\S+)$")
-
-
 def parse(log_path, deck_path):
-    try:
-        text = Path(log_path).read_text(errors="replace")
-    except FileNotFoundError:
-        raise spice.SpiceError("the run left no log", deck_path, log_path) from None
-    values = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise spice.SpiceError(f"cannot read '{line.strip()}'", deck_path, log_path)
-            values[match.group(1)] = value
+    values = spice.printed(log_path, deck_path)
     missing = [name for name in FIGURES if name not in values]
     if missing:
         raise spice.SpiceError(f"the run printed no {', '.join(missing)}", deck_path, log_path)

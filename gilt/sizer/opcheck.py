@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -114,15 +113,8 @@ def deck(sized):
     return "\n".join(lines) + "\n"
 
 
-PRINTED = re.compile(r"^(id_op|g_ac) = ([-+0-9.eE]+)\s*$")
-
-
 def parse(log, deck_path):
-    values = {}
-    for line in Path(log).read_text(errors="replace").splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
+    values = spice.printed(log, deck_path)
     missing = [name for name in ("id_op", "g_ac") if name not in values]
     if missing:
         raise spice.SpiceError(f"the run printed no {', '.join(missing)}", deck_path, log)

@@ -1,5 +1,6 @@
 """Batch ngspice runs, one folder and one thread each, with the kit's .spiceinit beside every deck."""
 
+import math
 import os
 import re
 import shutil
@@ -34,6 +35,32 @@ class SpiceError(RuntimeError):
         super().__init__(message + (f" ({', '.join(where)})" if where else ""))
         self.deck = deck
         self.log = log
+
+
+PRINTED = re.compile(r"^(\S+) = (\S+)$")
+
+
+def printed(log, deck=None):
+    """Values that ngspice printed as `name = value`; a missing log or a printed value that is not a finite
+    number fails."""
+    path = Path(log)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise SpiceError("the log is missing: the run left no log", deck, path) from None
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SpiceError(f"cannot read '{line.strip()}'", deck, path)
+        values[match.group(1)] = value
+    return values
 
 
 def pdk_root():
