@@ -278,12 +278,10 @@ def test_between_grid_points_against_direct_op(tmp_path):
 
 
 def direct(tmp_path, device, corner, temp, width, length, vgs, vds, vsb):
-    """The table and a direct .op, .ac and .noise run of one finger, through the lookup check's own deck."""
-    table = lookup(device, corner, temp, width, length, vds, vsb, vgs=vgs, directory=LUT_DIR)
+    """Table and simulated figures of one finger, each by quantity, from the lookup check's own run."""
     point = check.Point("direct", device, width, length, vds, vsb, vgs=vgs)
-    high = table["ft"] / 5
-    job = spice.run(spice.Job(tmp_path / "direct", check.deck(point, corner, temp, vgs, high), (), "check.sp"))
-    return table, check.simulated(check.parse(job / "check.log", job / "check.sp"), high)
+    rows = check.run_check(LUT_DIR, tmp_path, corners=(), temps=(), points=(), random=[(corner, temp, point)])
+    return ({row["quantity"]: row["table"] for row in rows}, {row["quantity"]: row["simulated"] for row in rows})
 
 
 # Points off the grid where the tables of 50 mV VDS steps missed: ngspice gives 1.05 uA at 22 mV, the

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from gilt import bench, sizing, spice
-from gilt.amp.check import CheckError, instances, parse
+from gilt.amp.check import instances
 from gilt.lut.build import stack_small_signal
 from gilt.netlist.chopamp import design_from_record
 
@@ -31,8 +31,8 @@ class NoiseCalcError(RuntimeError):
 def read(log):
     """Printed values of an ngspice log, of which there must be some."""
     try:
-        values = parse(log)
-    except CheckError as error:
+        values = spice.printed(log)
+    except spice.SpiceError as error:
         raise NoiseCalcError(str(error)) from None
     if not values:
         raise NoiseCalcError(f"{log} holds no printed value")
