@@ -405,7 +405,8 @@ the stage that will cover it, and its rule is kept in the row until then.
        both steps were within 2.4 %.
      - medium
      - fixed: the VDS axis takes 25 mV steps from 50 to 300 mV (30 steps in all, 25 % more table time).
-     - ``tests/test_lut.py`` (the point at 62.5 and 75 mV within 5 % of ngspice, −3.1 and −1.1 % on ID);
+     - ``tests/test_lut.py`` (the point at 62.5 and 75 mV within 5 % of ngspice; −3.1 and −1.1 % on ID in single-device
+       runs of the same deck on the tables of commit 4b013a3);
        ``make lutcheck``'s random points, of which none misses ID or gm by more than 5 %
    * - R44
      - The nodal combination of a stack's segments leaves out the gate and junction currents that leak at
@@ -417,7 +418,8 @@ the stage that will cover it, and its rule is kept in the row until then.
      - fixed: the stored gds is the second-order slope of the drain terminal current along VDS wherever the
        slopes on either side differ by at most 0.4 of their mean, and the channel's gds near the knee.
      - ``tests/test_lut.py`` (the slope on unequal steps, the curvature limit on both sides, the knee, and the
-       0.79 nA stack within 10 % of ``.ac``, +6.5 %); ``make lutcheck`` compares gds at every point
+       0.79 nA stack within 10 % of ``.ac``, +6.5 % in a single-device run on the tables of
+       commit 4b013a3); ``make lutcheck`` compares gds at every point
    * - R45
      - The sizer rounded to whole fingers without a word, so a request for gm/ID 12.23 came back at 14.77.
        Writing the test showed that where no width rounded within 5 %, the choice fell to the widest width

@@ -36,10 +36,11 @@ segment.
 
 The model's gds is that of the channel alone. The drain terminal current also carries the gate tunnelling
 and junction currents, and in a long stack at low current these leak away at the inner nodes and set the
-output conductance: a 40 um PMOS stack at 0.79 nA has 6.2 pS in `.ac` where the nodal combination gives
-3.3 pS. The stored gds is therefore the slope of the drain terminal current along VDS, a second-order
-difference over the neighbouring steps, wherever the slopes on either side differ by at most 0.4 of their
-mean, which bounds the difference's own error near 3 %. Near the knee, where the slope changes fast, and at
+output conductance: a 40 um PMOS stack at 0.79 nA has 6.2 pS in `.ac` where the nodal combination gave
+3.3 pS on the tables of commit bd257c7, in a single-device run of the cross-check's deck. The stored gds is
+therefore the slope of the drain terminal current along VDS, a second-order difference over the
+neighbouring steps, wherever the slopes on either side differ by at most 0.4 of their mean, which bounds the
+difference's own error near 3 %. Near the knee, where the slope changes fast, and at
 50 mV the channel's gds is kept, and at 1.2 V the ratio of the step below.
 
 ## Lookups
