@@ -11,9 +11,12 @@ UT = thermal_voltage(27)
 N = 1.3
 
 
-def synthetic(directory, device="sg13_lv_nmos", corner="tt", temp=27):
-    widths, lengths = np.array(grid.WIDTHS), np.array([0.13, 10.0])
-    vsb, vds, vgs = np.array(grid.VSB), grid.vds_axis(), grid.vgs_axis()
+def synthetic(directory, device="sg13_lv_nmos", corner="tt", temp=27, lengths=None):
+    """The table of a device on its own grid; other lengths make a table that the lookup refuses."""
+    definition = grid.device(device)
+    widths = np.array(definition.widths)
+    lengths = np.array(definition.lengths() if lengths is None else lengths)
+    vsb, vds, vgs = np.array(definition.vsb), grid.vds_axis(), grid.vgs_axis()
     W, L, S, D, G = np.meshgrid(widths, lengths, vsb, vds, vgs, indexing="ij")
     u = (G - 0.3 - 0.3 * S) / (2 * N * UT)
     soft = np.logaddexp(0, u)
@@ -28,7 +31,7 @@ def synthetic(directory, device="sg13_lv_nmos", corner="tt", temp=27):
     path = Path(directory) / device / f"{corner}_{temp}.npz"
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savez(path, device=device, corner=corner, temp=temp, widths=widths, lengths=lengths, vsb=vsb, vds=vds,
-             vgs=vgs, **data)
+             vgs=vgs, **{key: value.astype(np.float32) for key, value in data.items()})
     return Path(directory)
 
 

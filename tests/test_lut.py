@@ -7,7 +7,7 @@ import pytest
 from gilt import checks as checks_module
 from gilt import spice
 from gilt.lut import check, grid
-from gilt.lut.build import CURVATURE, output_conductance, stack_small_signal
+from gilt.lut.build import CURVATURE, output_conductance, segment_quantities, stack_small_signal, stored
 from gilt.lut.lookup import LUT_DIR, OffGridError, TableError, UnknownDeviceError, inversion_coefficient, lookup
 
 from synthetic_lut import N, UT, finger_current, synthetic
@@ -182,6 +182,29 @@ def test_stack_of_equal_segments_keeps_gm():
     assert result["gm"][0] == pytest.approx(1.0)
 
 
+# The drain segment of a stack has its drain above the gate, so its gate current can flow the other way
+def test_stack_gate_current_is_the_net_of_its_segments():
+    def plot(segment, current):
+        return {build_saved("w5_l40", segment, "ige"): np.array([current]),
+                **{build_saved("w5_l40", segment, quantity): np.array([-1.0])
+                   for quantity in grid.QUANTITIES if quantity != "ige"}}
+
+    plots = {**plot(0, 3e-12), **plot(1, -1e-12)}
+    segments = [segment_quantities(plots, "w5_l40", index, "sg13_lv_nmos") for index in range(2)]
+    assert segments[0]["gm"][0] == 1.0
+    stack = stack_small_signal(segments)
+    assert abs(stack["ige"][0]) == pytest.approx(2e-12)
+
+
+def build_saved(name, segment, quantity):
+    return f"@n.x{name}_{segment}.nsg13_lv_nmos[{quantity}]"
+
+
+def test_stored_values_keep_zero_and_do_not_underflow():
+    tiny = np.finfo(np.float32).tiny
+    assert stored(np.array([1e-46, 0.0, 2e-30, 3.0])).tolist() == pytest.approx([tiny, 0.0, 2e-30, 3.0], rel=1e-6)
+
+
 def test_stack_against_hand_calculation():
     # i = vg + 10 v1 and i = 2 vg - 2.4 v1 give i = (2.24 / 1.24) vg
     result = stack_small_signal([segment(gm=1.0, gds=10.0), segment(gm=2.0, gds=0.1, gmb=0.3)])
@@ -302,3 +325,77 @@ def test_low_current_stack_gds_against_direct_ac(tmp_path):
     table, simulated = direct(tmp_path, "sg13_lv_pmos", "tt", 27, 10.0, 40.0, 0.324, 0.306, 0.555)
     assert simulated["ids"] == pytest.approx(0.79e-9, rel=0.05)
     assert table["gds"] == pytest.approx(simulated["gds"], rel=0.1)
+
+
+# THICK-OXIDE NMOS (needs the tables from make lut)
+HV = "sg13_hv_nmos"
+
+
+@pytest.mark.parametrize("length", [0.13, 0.2, 20.0])
+def test_thick_oxide_length_of_the_thin_grid_only_is_off_grid(length):
+    with pytest.raises(OffGridError, match=f"L \\(um\\) {length:g} is not on the grid 0.45, 1, 2, 4, 10"):
+        lookup(HV, "tt", 27, 10.0, length, 0.3, 0.2, vgs=0.64, directory=LUT_DIR)
+
+
+def test_thin_oxide_rejects_the_thick_oxide_shortest_length():
+    with pytest.raises(OffGridError, match="L \\(um\\) 0.45 is not on the grid"):
+        lookup("sg13_lv_nmos", "tt", 27, 10.0, 0.45, 0.3, 0.2, vgs=0.4, directory=LUT_DIR)
+
+
+def relabelled(tmp_path, source, target):
+    """A real table of one device stored as the table of another."""
+    with np.load(LUT_DIR / source / "tt_27.npz") as stored_table:
+        data = {key: stored_table[key] for key in stored_table.files}
+    data["device"] = np.array(target)
+    path = tmp_path / target / "tt_27.npz"
+    path.parent.mkdir(parents=True)
+    np.savez(path, **data)
+    return tmp_path
+
+
+@pytest.mark.parametrize("source, target, axis", [(HV, "sg13_lv_nmos", "lengths"), ("sg13_lv_nmos", HV, "lengths")])
+def test_table_on_another_device_grid_is_refused(tmp_path, source, target, axis):
+    directory = relabelled(tmp_path, source, target)
+    with pytest.raises(TableError, match=f"is bad: its {axis} axis .* is not the grid of {target}"):
+        lookup(target, "tt", 27, 10.0, 10.0, 0.3, 0.2, vgs=0.6, directory=directory)
+
+
+def test_thick_oxide_table_with_the_thin_vsb_axis_is_refused(tmp_path):
+    with np.load(LUT_DIR / HV / "tt_27.npz") as stored_table:
+        data = {key: stored_table[key] for key in stored_table.files}
+    keep = [index for index, value in enumerate(data["vsb"]) if round(value * 10) % 2 == 0]
+    data["vsb"] = data["vsb"][keep]
+    for quantity in grid.QUANTITIES:
+        data[quantity] = data[quantity][:, :, keep]
+    path = tmp_path / HV / "tt_27.npz"
+    path.parent.mkdir(parents=True)
+    np.savez(path, **data)
+    with pytest.raises(TableError, match="is bad: its vsb axis"):
+        lookup(HV, "tt", 27, 10.0, 10.0, 0.3, 0.2, vgs=0.6, directory=tmp_path)
+
+
+def test_thin_oxide_table_without_gate_current_is_refused(tmp_path):
+    def no_gate_current(data):
+        data["ige"] = np.zeros_like(data["ige"])
+
+    directory = spoiled(tmp_path, no_gate_current)
+    with pytest.raises(TableError, match="is bad: ige holds values .* zero where VDS is above zero"):
+        lookup("sg13_lv_nmos", "tt", 27, 10, 10, 0.6, 0.0, vgs=0.4, directory=directory)
+
+
+# On a grid point the lookup is the model's own operating point. The kit's thick-oxide model has no gate
+# tunnelling, so the table's gate current is zero and the run's is the solver's residue of a few aA.
+def test_thick_oxide_on_grid_against_direct_op(tmp_path):
+    vgs, vds, vsb = 0.6, 0.3, 0.2
+    table = lookup(HV, "tt", 27, 10.0, 10.0, vds, vsb, vgs=vgs, directory=LUT_DIR)
+    deck = ("* gilt thick-oxide lookup test\n.lib cornerMOShv.lib mos_tt\n.temp 27\n"
+            f"vg g 0 {vgs}\nvd d 0 {vds}\nvb b 0 {-vsb}\n"
+            "x1 d g 0 b sg13_hv_nmos w=10u l=10u ng=1\n.control\nset num_threads=1\nop\n"
+            "let ig_op = i(vg)\nprint @n.x1.nsg13_hv_nmos[ids] @n.x1.nsg13_hv_nmos[gm] ig_op\n.endc\n.end\n")
+    folder = spice.run(spice.Job(tmp_path / "op", deck))
+    printed = spice.printed(folder / "run.log")
+    assert 50e-9 < printed["@n.x1.nsg13_hv_nmos[ids]"] < 100e-9      # a finger of the input pair
+    assert table["ids"] == pytest.approx(printed["@n.x1.nsg13_hv_nmos[ids]"], rel=0.01)
+    assert table["gm"] == pytest.approx(printed["@n.x1.nsg13_hv_nmos[gm]"], rel=0.01)
+    assert table["ig"] == 0.0
+    assert abs(printed["ig_op"]) < 1e-17

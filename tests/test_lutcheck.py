@@ -11,9 +11,6 @@ from gilt.lut.lookup import LUT_DIR, lookup
 
 from synthetic_lut import synthetic
 
-SYNTHETIC_LENGTHS = (0.13, 10.0)
-
-
 def flat_current(directory, current):
     """A synthetic table whose drain current is the same at every bias."""
     path = Path(directory) / "sg13_lv_nmos" / "tt_27.npz"
@@ -25,8 +22,7 @@ def flat_current(directory, current):
 
 
 def draw_flat(directory, **kwargs):
-    return check.draw(directory, devices=("sg13_lv_nmos",), corners=("tt",), temps=(27,),
-                      lengths=SYNTHETIC_LENGTHS, **kwargs)
+    return check.draw(directory, devices=("sg13_lv_nmos",), corners=("tt",), temps=(27,), **kwargs)
 
 
 @pytest.fixture(scope="module")
@@ -55,8 +51,8 @@ def test_every_device_corner_and_temperature_gets_its_count(drawn):
 
 def test_every_point_lies_inside_the_limits(drawn):
     for corner, temp, point in drawn[0]:
-        assert point.width in grid.WIDTHS
-        assert point.length in grid.lengths()
+        assert point.width in grid.device(point.device).widths
+        assert point.length in grid.lengths(point.device)
         assert grid.VDS_MIN <= point.vds <= grid.VMAX
         assert 0.0 <= point.vsb <= 1.0
         assert 0.0 <= point.vgs <= grid.VMAX
@@ -91,7 +87,7 @@ def test_draw_limit_one_short_of_the_count_fails(tmp_path):
 
 
 # PRINTED FIGURES
-GOOD_LOG = "id_op = 1.2e-06\ngm_ac = 2.5e-05\ngds_ac = 3.1e-07\ns_low = 2.4e-16\ns_high = 4.9e-25\n"
+GOOD_LOG = "id_op = 1.2e-06\nig_op = 3.0e-15\ngm_ac = 2.5e-05\ngds_ac = 3.1e-07\ns_low = 2.4e-16\ns_high = 4.9e-25\n"
 
 
 def test_complete_log_gives_gds(tmp_path):
@@ -170,3 +166,61 @@ def test_listed_row_under_which_nothing_fails_is_stale():
 def test_missing_list_of_misses_fails(tmp_path):
     with pytest.raises(checks.MissListError, match="missing"):
         check.listed_misses(tmp_path / "absent.csv")
+
+
+# THICK-OXIDE NMOS
+HV = "sg13_hv_nmos"
+
+
+def test_thick_oxide_points_are_drawn_on_its_own_grid(drawn):
+    points = [(corner, temp, point) for corner, temp, point in drawn[0] if point.device == HV]
+    assert len(points) == check.RANDOM_COUNT * len(grid.CORNERS) * len(grid.TEMPS)
+    assert {point.label[:3] for _, _, point in points} == {"r_h"}
+    assert {point.length for _, _, point in points} <= {0.45, 1.0, 2.0, 4.0, 10.0}
+    assert {point.width for _, _, point in points} <= {1.0, 2.0, 5.0, 10.0}
+    alone, _ = check.draw(LUT_DIR, devices=(HV,), corners=("ss",), temps=(100,))
+    assert alone == [entry for entry in points if entry[:2] == ("ss", 100)]
+
+
+def test_every_corner_has_thick_oxide_fixed_points():
+    labels = [point.label for point in check.POINTS if point.device == HV]
+    assert "h_pair" in labels and len(labels) >= 3
+
+
+# One run at tt, 27 C: the deck loads the thick-oxide library, and the check compares the gate current
+# only above its floor, which the model's zero gate current never reaches
+def test_one_thick_oxide_point_against_ngspice(tmp_path):
+    points, _ = check.draw(LUT_DIR, count=1, devices=(HV,), corners=("tt",), temps=(27,))
+    rows = check.run_check(LUT_DIR, tmp_path, corners=(), temps=(), points=(), random=points)
+    deck = next(tmp_path.glob("runs/r_h00_tt_27/check.sp")).read_text()
+    assert ".lib cornerMOShv.lib mos_tt" in deck and "cornerMOSlv" not in deck
+    errors = {row["quantity"]: row["error_pct"] for row in rows}
+    assert set(errors) == set(check.QUANTITIES) - {"ig"}
+    assert all(abs(error) <= 5.0 for error in errors.values())
+
+
+@pytest.mark.parametrize("table_value, simulated, judged", [
+    (0.999e-15, 0.0, False), (1.0e-15, 0.0, True), (0.0, 0.999e-15, False), (0.0, 1.0e-15, True),
+    (3e-18, -2e-18, False), (-2e-18, 3e-18, False), (0.0, -1.0e-15, True),
+])
+def test_gate_current_is_judged_from_its_floor_in_either_operand(table_value, simulated, judged):
+    assert check.compared("ig", table_value, simulated) == judged
+
+
+def test_other_quantities_are_judged_whatever_their_size():
+    assert check.compared("gm", 0.0, 0.0)
+
+
+def test_gate_current_missing_from_the_log_fails(tmp_path):
+    log = tmp_path / "check.log"
+    log.write_text(GOOD_LOG.replace("ig_op = 3.0e-15\n", ""))
+    with pytest.raises(spice.SpiceError, match="printed no ig_op"):
+        check.parse(log, tmp_path / "check.sp")
+
+
+@pytest.mark.parametrize("label, device", [
+    ("h_pair", HV), ("r_h07", HV), ("n_strong", "sg13_lv_nmos"), ("r_n02", "sg13_lv_nmos"),
+    ("r_p05", "sg13_lv_pmos"), ("r_x01", None), ("garbled", None),
+])
+def test_point_labels_name_their_device(label, device):
+    assert check.device_of(label) == device

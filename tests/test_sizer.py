@@ -5,7 +5,7 @@ import pytest
 
 from gilt import checks
 from gilt.lut import grid
-from gilt.lut.lookup import TableError
+from gilt.lut.lookup import LUT_DIR, OffGridError, TableError
 from gilt.sizer import MAX_FINGERS, RoundingWarning, SizingError, rounding_warning, size, size_switch
 from gilt.sizer import opcheck
 
@@ -95,10 +95,9 @@ def test_rounding_within_five_percent_is_not_warned(fake, recwarn):
 # 1.3 fingers' worth of a 1 um finger rounds to one finger of 1 um (23 % of density) or of 2 um (54 %), and
 # no wider finger is half full, so the least rounding wins whatever the order of the widths.
 @pytest.mark.parametrize("widths", [(1.0, 2.0, 5.0, 10.0), (10.0, 5.0, 2.0, 1.0)])
-def test_least_rounding_wins_when_no_width_is_within_the_limit(fake, monkeypatch, widths):
-    monkeypatch.setattr(grid, "WIDTHS", widths)
+def test_least_rounding_wins_when_no_width_is_within_the_limit(fake, widths):
     with pytest.warns(RoundingWarning):
-        sized = nmos(fake, drain_current=1.3 * finger_current(1, 10, 0.4, 0.6, 0.0))
+        sized = nmos(fake, drain_current=1.3 * finger_current(1, 10, 0.4, 0.6, 0.0), widths=widths)
     assert (sized.finger_width, sized.fingers) == (1.0, 1)
 
 
@@ -116,9 +115,9 @@ def switch_table(tmp_path_factory):
     ((1.0, 2.0, 5.0, 10.0), (2.0, 10)), ((10.0, 5.0, 2.0, 1.0), (2.0, 10)),
     ((1.0, 5.0), (1.0, 34)), ((5.0, 1.0), (1.0, 34)),
 ])
-def test_switch_takes_the_least_total_width_in_either_order(switch_table, monkeypatch, widths, expected):
-    monkeypatch.setattr(grid, "WIDTHS", widths)
-    sized = size_switch("s", "sg13_lv_nmos", 1e5, 0.35, length=10.0, corner="tt", temp=27, directory=switch_table)
+def test_switch_takes_the_least_total_width_in_either_order(switch_table, widths, expected):
+    sized = size_switch("s", "sg13_lv_nmos", 1e5, 0.35, length=10.0, corner="tt", temp=27, directory=switch_table,
+                        widths=widths)
     assert (sized.finger_width, sized.fingers) == expected
     assert sized.ron == pytest.approx(1 / (expected[1] * SWITCH_GDS[expected[0]]), rel=1e-6)
 
@@ -213,3 +212,40 @@ def test_opcheck_log_without_a_figure_or_with_a_garbled_one_fails(tmp_path, text
     log.write_text(text)
     with pytest.raises(opcheck.spice.SpiceError, match=message):
         opcheck.parse(log, tmp_path / "check.sp")
+
+
+# THICK-OXIDE NMOS
+HV = "sg13_hv_nmos"
+
+
+@pytest.fixture(scope="module")
+def thick(tmp_path_factory):
+    return synthetic(tmp_path_factory.mktemp("thick"), device=HV)
+
+
+def test_thick_oxide_is_sized_on_its_own_widths(thick):
+    current = finger_current(10, 10, 0.4, 0.6, 0.0)
+    sized = size("h", HV, finger_gm_id(0.4, 0.0), 10.0, 8 * current, 0.6, 0.0, directory=thick)
+    assert (sized.device, sized.finger_width, sized.fingers) == (HV, 10.0, 8)
+
+
+def test_thick_oxide_refuses_a_thin_oxide_length(thick):
+    with pytest.raises(OffGridError, match="L \\(um\\) 0.13 is not on the grid"):
+        size("h", HV, 20, 0.13, 4e-7, 0.3, 0.2, directory=thick)
+
+
+def test_thick_oxide_switch_defaults_to_its_shortest_length(tmp_path):
+    directory = set_switch_conductance(synthetic(tmp_path, device=HV), SWITCH_GDS, device=HV)
+    sized = size_switch("s", HV, 1e5, 0.35, corner="tt", temp=27, directory=directory)
+    assert (sized.length, sized.finger_width, sized.fingers) == (0.45, 2.0, 10)
+
+
+# The input pair's side: 460 nA at gm/ID 20, one run at tt, 27 C on the tables of make lut
+def test_thick_oxide_pair_side_against_op(tmp_path):
+    sized = size("pair", HV, 20, 10.0, 460e-9, 0.25, 0.25, directory=LUT_DIR)
+    assert sized.finger_width in grid.device(HV).widths
+    rows = opcheck.run([sized], tmp_path)
+    deck = next(tmp_path.glob("runs/*/check.sp")).read_text()
+    assert ".lib cornerMOShv.lib mos_tt" in deck and "cornerMOSlv" not in deck
+    assert {row["quantity"] for row in rows} == {"ids", "gm"}
+    assert all(abs(row["error_pct"]) <= 5.0 for row in rows)

@@ -69,6 +69,19 @@ def saved_name(name, segment, device, quantity):
     return f"@n.x{name}_{segment}.{grid.model_name(device)}[{quantity}]"
 
 
+def segment_quantities(plot, name, segment, device):
+    """One segment's recorded quantities as magnitudes, except the gate current.
+
+    The gate current keeps its sign, because in a stack the drain segment's gate current can flow the
+    other way (its drain above the gate) and the gate terminal carries the difference.
+    """
+    values = {}
+    for quantity in grid.QUANTITIES:
+        value = np.asarray(plot[saved_name(name, segment, device, quantity)])
+        values[quantity] = value if quantity == "ige" else np.abs(value)
+    return values
+
+
 def vector(plot, key, path):
     """A saved device quantity, which ngspice may wrap in i() or v()."""
     for name in (key, f"i({key})", f"v({key})"):
@@ -113,19 +126,21 @@ def output_conductance(channel, current, vds):
 
 def collect(folder, device):
     """Arrays of shape (widths, lengths, vsb, vds, vgs) for every recorded quantity."""
-    sign = grid.DEVICES[device]
+    definition = grid.device(device)
+    sign = definition.sign
+    widths, lengths = definition.widths, definition.lengths()
     vgs, vds = grid.vgs_axis(), grid.vds_axis()
-    shape = (len(grid.WIDTHS), len(grid.lengths()), len(grid.VSB), len(vds), len(vgs))
+    shape = (len(widths), len(lengths), len(definition.vsb), len(vds), len(vgs))
     table = {quantity: np.zeros(shape) for quantity in grid.QUANTITIES}
     names = ["v(g)", "v(d)", "v(b)"]
-    for width in grid.WIDTHS:
-        for length in grid.lengths():
+    for width in widths:
+        for length in lengths:
             name = grid.instance(width, length)
             count = grid.segments(length)
             for segment in range(count):
                 extra = (grid.TERMINAL,) if segment == count - 1 else ()
                 names += [saved_name(name, segment, device, quantity) for quantity in grid.QUANTITIES + extra]
-    for index_vsb, vsb in enumerate(grid.VSB):
+    for index_vsb, vsb in enumerate(definition.vsb):
         plot, path = read_sweeps(folder, index_vsb, names)
         expected_g = np.tile(sign * vgs, len(vds))
         expected_d = np.repeat(sign * vds, len(vgs))
@@ -135,12 +150,11 @@ def collect(folder, device):
                 raise spice.SpiceError(f"{path}: the sweep of {name} is not the grid's")
         if not np.allclose(plot["v(b)"], -sign * vsb, atol=1e-6):
             raise spice.SpiceError(f"{path}: the bulk is not at VSB = {vsb}")
-        for index_w, width in enumerate(grid.WIDTHS):
-            for index_l, length in enumerate(grid.lengths()):
+        for index_w, width in enumerate(widths):
+            for index_l, length in enumerate(lengths):
                 name = grid.instance(width, length)
                 count = grid.segments(length)
-                segments = [{quantity: np.abs(plot[saved_name(name, segment, device, quantity)])
-                             for quantity in grid.QUANTITIES} for segment in range(count)]
+                segments = [segment_quantities(plot, name, segment, device) for segment in range(count)]
                 values = segments[0] if count == 1 else stack_small_signal(segments)
                 for quantity in grid.QUANTITIES:
                     table[quantity][index_w, index_l, index_vsb] = \
@@ -156,17 +170,27 @@ def collect(folder, device):
 
 def build_one(directory, device, corner, temp):
     folder = Path(directory) / "runs" / f"{device}_{corner}_{temp}"
-    job = spice.Job(folder, grid.deck(device, corner, temp), grid.outputs(), "sweep.sp")
+    job = spice.Job(folder, grid.deck(device, corner, temp), grid.outputs(device), "sweep.sp")
     spice.run(job)
     table = collect(folder, device)
-    for output in grid.outputs():
+    for output in grid.outputs(device):
         (folder / output).unlink()
     path = table_path(directory, device, corner, temp)
     path.parent.mkdir(parents=True, exist_ok=True)
-    np.savez(path, device=device, corner=corner, temp=temp, widths=np.array(grid.WIDTHS),
-             lengths=np.array(grid.lengths()), vsb=np.array(grid.VSB), vds=grid.vds_axis(),
-             vgs=grid.vgs_axis(), **{key: value.astype(np.float32) for key, value in table.items()})
+    definition = grid.device(device)
+    np.savez(path, device=device, corner=corner, temp=temp, widths=np.array(definition.widths),
+             lengths=np.array(definition.lengths()), vsb=np.array(definition.vsb), vds=grid.vds_axis(),
+             vgs=grid.vgs_axis(), **{key: stored(value) for key, value in table.items()})
     return path
+
+
+def stored(values):
+    """A float32 copy in which no value above zero underflows to zero.
+
+    Far below threshold the 1/f density of a long narrow finger lies under float32's range (1e-46 A^2/Hz for
+    the thick-oxide NMOS of 1 um by 10 um at VSB 1 V), and a zero there would make the table bad when loaded.
+    """
+    return np.where(values > 0, np.maximum(values, np.finfo(np.float32).tiny), values).astype(np.float32)
 
 
 def build(directory=LUT_DIR, devices=tuple(grid.DEVICES), corners=grid.CORNERS, temps=grid.TEMPS,
@@ -187,12 +211,15 @@ def main(argv=None):
     parser.add_argument("--device", action="append", choices=list(grid.DEVICES))
     parser.add_argument("--corner", action="append", choices=list(grid.CORNERS))
     parser.add_argument("--temp", action="append", type=int, choices=list(grid.TEMPS))
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default one per core)")
     args = parser.parse_args(argv)
+    if args.jobs is not None and args.jobs < 1:
+        parser.error(f"--jobs {args.jobs} is not a positive count")
     start = time.time()
     paths = build(args.out, tuple(args.device or grid.DEVICES), tuple(args.corner or grid.CORNERS),
-                  tuple(args.temp or grid.TEMPS))
+                  tuple(args.temp or grid.TEMPS), parallel=args.jobs)
     print(f"built {len(paths)} tables in {args.out} in {(time.time() - start) / 60:.1f} min "
-          f"on {spice.workers()} workers")
+          f"on {args.jobs or spice.workers()} workers")
     return 0
 
 

@@ -18,8 +18,9 @@ from gilt.lut.lookup import LUT_DIR, lookup, table
 
 LIMIT_PCT = 5.0
 LOW_FREQUENCY = 1e-3
-QUANTITIES = ("ids", "gm", "gds", "sid", "sfl", "vn_thermal", "vn_flicker_1hz")
-FIGURES = ("id_op", "gm_ac", "gds_ac", "s_low", "s_high")
+GATE_FLOOR = 1e-15              # gate current compared where the table or the run reaches it, A
+QUANTITIES = ("ids", "gm", "gds", "sid", "sfl", "vn_thermal", "vn_flicker_1hz", "ig")
+FIGURES = ("id_op", "ig_op", "gm_ac", "gds_ac", "s_low", "s_high")
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 MISSES = CASES / "lutcheck_misses.csv"
 KEY = ("corner", "temp", "point", "quantity")
@@ -48,8 +49,9 @@ class Point:
     gm_id: float = None
 
 
-# Sampled at every corner and temperature: on and between grid points, both devices,
-# weak and strong inversion, stacks, and one request by gm/ID.
+# Sampled at every corner and temperature: on and between grid points, every device,
+# weak and strong inversion, stacks, and requests by gm/ID. h_pair is a finger of the
+# input pair (10 um by 10 um, 50 to 65 nA, VDS 0.1 to 0.4 V, VSB 0.15 to 0.35 V).
 POINTS = (
     Point("n_on_grid", "sg13_lv_nmos", 10, 10, 0.6, 0.2, vgs=0.2),
     Point("n_between", "sg13_lv_nmos", 2, 0.5, 0.475, 0.3, vgs=0.33),
@@ -59,6 +61,10 @@ POINTS = (
     Point("p_on_grid", "sg13_lv_pmos", 10, 4, 0.6, 0.0, vgs=0.4),
     Point("p_between", "sg13_lv_pmos", 1, 0.13, 0.325, 0.1, vgs=0.57),
     Point("p_stack", "sg13_lv_pmos", 10, 60, 0.5, 0.0, vgs=0.51),
+    Point("h_on_grid", "sg13_hv_nmos", 10, 4, 0.4, 0.2, vgs=0.7),
+    Point("h_pair", "sg13_hv_nmos", 10, 10, 0.1375, 0.25, gm_id=18),
+    Point("h_between", "sg13_hv_nmos", 2, 1, 0.475, 0.3, vgs=0.71),
+    Point("h_strong", "sg13_hv_nmos", 1, 0.45, 0.9, 0.0, vgs=1.1),
 )
 
 
@@ -68,15 +74,16 @@ def generator(device, corner, temp, seed=SEED):
 
 
 def draw(directory=LUT_DIR, seed=SEED, count=RANDOM_COUNT, devices=tuple(grid.DEVICES), corners=grid.CORNERS,
-         temps=grid.TEMPS, limit=DRAW_LIMIT, widths=grid.WIDTHS, lengths=None, current_min=CURRENT_MIN):
-    """Random off-grid points as (corner, temp, point), count of them at each device, corner and temperature.
+         temps=grid.TEMPS, limit=DRAW_LIMIT, current_min=CURRENT_MIN):
+    """Random off-grid points as (corner, temp, point), count of them at each device, corner and temperature,
+    on the device's own widths and lengths.
 
     Returns the points and the number of draws, rejected ones included.
     """
-    lengths = grid.lengths() if lengths is None else lengths
     points, tried = [], 0
     for device in devices:
-        letter = device.split("_")[-1][0]
+        definition = grid.device(device)
+        widths, lengths = definition.widths, definition.lengths()
         for corner in corners:
             for temp in temps:
                 axes = table(device, corner, temp, str(directory))
@@ -93,7 +100,7 @@ def draw(directory=LUT_DIR, seed=SEED, count=RANDOM_COUNT, devices=tuple(grid.DE
                     vgs = round(float(rng.uniform(axes.vgs[0], axes.vgs[-1])), 4)
                     current = axes.at(width, length, vds, vsb, vgs=vgs)["ids"]
                     if current >= current_min:
-                        label = f"r_{letter}{len(kept):02d}"
+                        label = f"r_{definition.tag}{len(kept):02d}"
                         kept.append((corner, temp, Point(label, device, width, length, vds, vsb, vgs=vgs)))
                 if len(kept) < count:
                     raise DrawError(f"only {len(kept)} of {count} random points of {device} at {corner}, {temp} C "
@@ -103,12 +110,13 @@ def draw(directory=LUT_DIR, seed=SEED, count=RANDOM_COUNT, devices=tuple(grid.DE
 
 
 def deck(point, corner, temp, vgs, high_frequency):
-    sign = grid.DEVICES[point.device]
+    definition = grid.device(point.device)
+    sign = definition.sign
     count = grid.segments(point.length)
     seg_length = point.length if count == 1 else grid.SEGMENT
     nodes = ["0"] + [f"n{index}" for index in range(1, count)] + ["d"]
     lines = [f"* gilt lookup-table cross-check {point.label} at {corner}, {temp} C",
-             f".lib cornerMOSlv.lib mos_{corner}",
+             definition.statement(corner),
              f".temp {temp}",
              f"vg g 0 dc {sign * vgs:.6g} ac 1",
              f"vd d 0 dc {sign * point.vds:.6g}",
@@ -122,7 +130,8 @@ def deck(point, corner, temp, vgs, high_frequency):
         "set num_threads=1",
         "op",
         "let id_op = abs(i(vd))",
-        "print id_op",
+        "let ig_op = abs(i(vg))",
+        "print id_op ig_op",
         "ac lin 1 1 1",
         "let gm_ac = abs(real(i(vd)))",
         "print gm_ac",
@@ -162,7 +171,12 @@ def simulated(values, high_frequency):
     if sid <= 0 or sfl <= 0 or gm <= 0:
         raise spice.SpiceError(f"noise split gave sid {sid:.3g}, sfl {sfl:.3g}, gm {gm:.3g}")
     return {"ids": values["id_op"], "gm": gm, "gds": values["gds_ac"], "sid": sid, "sfl": sfl,
-            "vn_thermal": math.sqrt(sid) / gm, "vn_flicker_1hz": math.sqrt(sfl) / gm}
+            "vn_thermal": math.sqrt(sid) / gm, "vn_flicker_1hz": math.sqrt(sfl) / gm, "ig": values["ig_op"]}
+
+
+def compared(quantity, table_value, simulated_value):
+    """Whether a row is judged: the gate current only where the table or the run carries GATE_FLOOR or more."""
+    return quantity != "ig" or max(abs(table_value), abs(simulated_value)) >= GATE_FLOOR
 
 
 def listed_misses(path=MISSES):
@@ -175,7 +189,7 @@ def judge(rows, misses, limit=LIMIT_PCT):
 
 
 def run_check(directory=LUT_DIR, out=Path("build/lutcheck"), corners=grid.CORNERS, temps=grid.TEMPS,
-              points=POINTS, random=()):
+              points=POINTS, random=(), parallel=None):
     """Rows of table against simulation: the fixed points at every corner and temperature, then the random ones."""
     out = Path(out)
     plans = [(corner, temp, point, "fixed") for corner in corners for temp in temps for point in points]
@@ -193,13 +207,15 @@ def run_check(directory=LUT_DIR, out=Path("build/lutcheck"), corners=grid.CORNER
         folder = out / "runs" / f"{point.label}_{corner}_{temp}"
         jobs.append(spice.Job(folder, deck(point, corner, temp, vgs, high), (), "check.sp"))
         details.append((vgs, expected, high))
-    spice.run_many(jobs)
+    spice.run_many(jobs, parallel)
 
     rows = []
     for job, (corner, temp, point, kind), (vgs, expected, high) in zip(jobs, plans, details):
         values = parse(job.folder / "check.log", job.folder / "check.sp")
         simulation = simulated(values, high)
         for quantity in QUANTITIES:
+            if not compared(quantity, expected[quantity], simulation[quantity]):
+                continue
             rows.append({"corner": corner, "temp": temp, "point": point.label, "kind": kind,
                          "device": point.device, "width_um": point.width, "length_um": point.length,
                          "vds": point.vds, "vsb": point.vsb, "vgs": round(vgs, 5), "quantity": quantity,
@@ -223,17 +239,37 @@ def bias(row):
             f"VDS {row.vds:.4f} V, VSB {row.vsb:.4f} V")
 
 
+def device_of(label):
+    """The device of a fixed point's label or of a random point's (r_ and the device's tag), else None."""
+    for point in POINTS:
+        if point.label == label:
+            return point.device
+    for definition in grid.DEVICES.values():
+        if label.startswith(f"r_{definition.tag}"):
+            return definition.name
+    return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Cross-check the lookup tables against ngspice.")
     parser.add_argument("--lut", default=str(LUT_DIR))
     parser.add_argument("--out", default="build/lutcheck")
+    parser.add_argument("--device", action="append", choices=list(grid.DEVICES),
+                        help="check only this device (repeatable); listed misses of the others are left out")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default one per core)")
     parser.add_argument("--write-misses", metavar="PATH",
                         help="write the rows over the limit as CSV in the format of the listed-miss file")
     args = parser.parse_args(argv)
+    if args.jobs is not None and args.jobs < 1:
+        parser.error(f"--jobs {args.jobs} is not a positive count")
+    devices = tuple(args.device or grid.DEVICES)
+    points = tuple(point for point in POINTS if point.device in devices)
     start = time.time()
-    random, tried = draw(args.lut)
+    random, tried = draw(args.lut, devices=devices)
     misses = listed_misses()
-    rows = judge(run_check(args.lut, args.out, random=random), misses)
+    if args.device:
+        misses = {key: reason for key, reason in misses.items() if device_of(key[2]) in devices}
+    rows = judge(run_check(args.lut, args.out, points=points, random=random, parallel=args.jobs), misses)
     stale = checks.stale(rows, misses, KEY)
     frame = pd.DataFrame(rows)
     Path(args.out).mkdir(parents=True, exist_ok=True)
@@ -255,13 +291,19 @@ def main(argv=None):
               f"({bias(row)})")
     for corner, temp, point, quantity in stale:
         print(f"  STALE: {point} {quantity} at {corner}, {temp} C is listed but within {LIMIT_PCT:g} % or not run")
-    judged = frame.drop_duplicates(["corner", "temp", "point"]).kind.value_counts()
-    print(f"lutcheck: {len(POINTS)} fixed points at {len(grid.CORNERS) * len(grid.TEMPS)} corner-temperature "
-          f"pairs and {len(random)} random points kept of {tried} drawn (seed {SEED}, {RANDOM_COUNT} per device, "
-          f"corner and temperature); {judged.get('fixed', 0)} fixed and {judged.get('random', 0)} random "
-          f"judged, {len(frame)} comparisons, {len(missed)} misses over {LIMIT_PCT:g} %, {len(listed)} listed, "
-          f"{len(stale)} stale listed rows, "
+    judged = frame.drop_duplicates(["corner", "temp", "point"])
+    kinds = judged.kind.value_counts()
+    gate = frame[frame.quantity == "ig"]
+    print(f"lutcheck: {', '.join(devices)}; {len(points)} fixed points at {len(grid.CORNERS) * len(grid.TEMPS)} "
+          f"corner-temperature pairs and {len(random)} random points kept of {tried} drawn (seed {SEED}, "
+          f"{RANDOM_COUNT} per device, corner and temperature); {kinds.get('fixed', 0)} fixed and "
+          f"{kinds.get('random', 0)} random judged, {len(frame)} comparisons, {len(missed)} misses over "
+          f"{LIMIT_PCT:g} %, {len(listed)} listed, {len(stale)} stale listed rows, "
           f"{(time.time() - start) / 60:.1f} min")
+    for device in devices:
+        count = int((judged.device == device).sum())
+        print(f"  gate current of {device} compared at {int((gate.device == device).sum())} of {count} points; "
+              f"at the others the table and the run both carry under {GATE_FLOOR:g} A")
     if args.write_misses:
         print(f"rows over the limit written to {args.write_misses}")
     return 1 if len(missed) or stale else 0

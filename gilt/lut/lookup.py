@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from gilt.lut import grid
+from gilt.lut.grid import LookupError_, UnknownDeviceError
 
 LUT_DIR = Path("build/lut")
 BOLTZMANN_OVER_Q = 8.617333262e-5
@@ -15,19 +16,8 @@ FLOOR = 1e-30
 TOLERANCE = 1e-9
 
 
-class LookupError_(Exception):
-    """Base of the lookup errors."""
-
-
 class OffGridError(LookupError_, ValueError):
     """A request outside the characterised grid."""
-
-
-class UnknownDeviceError(LookupError_, KeyError):
-    """A device that has no tables."""
-
-    def __str__(self):
-        return self.args[0]
 
 
 class TableError(LookupError_, RuntimeError):
@@ -93,6 +83,17 @@ class Table:
                     or np.any(np.diff(axis) <= 0):
                 raise TableError(f"lookup table {path} is bad: its {name} axis does not rise from zero or "
                                  f"above in distinct steps")
+        if self.device not in grid.DEVICES:
+            raise TableError(f"lookup table {path} is bad: it holds the unknown device '{self.device}'")
+        definition = grid.device(self.device)
+        expected = {"widths": definition.widths, "lengths": definition.lengths(), "vsb": definition.vsb,
+                    "vds": grid.vds_axis(), "vgs": grid.vgs_axis()}
+        for name, axis in expected.items():
+            held = np.asarray(self.data[name], dtype=float)
+            if held.shape != np.shape(axis) or not np.allclose(held, axis, rtol=0, atol=1e-6):
+                raise TableError(f"lookup table {path} is bad: its {name} axis "
+                                 f"({', '.join(f'{value:g}' for value in held)}) is not the grid of {self.device} "
+                                 f"({', '.join(f'{value:g}' for value in axis)})")
         shape = (len(self.widths), len(self.lengths), len(self.vsb), len(self.vds), len(self.vgs))
         conducting = self.vds > 0
         for quantity in grid.QUANTITIES:
@@ -101,7 +102,9 @@ class Table:
                 raise TableError(f"lookup table {path} is bad: {quantity} has shape {values.shape}, not {shape}")
             if not np.all(np.isfinite(values)):
                 raise TableError(f"lookup table {path} is bad: {quantity} holds values that are not finite")
-            if np.any(values < 0) or not np.all(values[:, :, :, conducting, :] > 0):
+            # A model without gate tunnelling has no gate current anywhere
+            vanishing = quantity == "ige" and not definition.tunnelling
+            if np.any(values < 0) or not (vanishing or np.all(values[:, :, :, conducting, :] > 0)):
                 raise TableError(f"lookup table {path} is bad: {quantity} holds values that are negative, or "
                                  f"zero where VDS is above zero, where the table stores magnitudes")
         self.logs = {quantity: np.log(np.maximum(self.data[quantity].astype(float), FLOOR))
@@ -147,6 +150,8 @@ class Table:
         low, weight = _bracket(self.vgs, vgs, "VGS")
         values = {quantity: float(np.exp((1 - weight) * logs[low] + weight * logs[low + 1]))
                   for quantity, logs in profile.items()}
+        if values["ige"] <= FLOOR * (1 + 1e-6):
+            values["ige"] = 0.0
         return self._derive(values, vgs, width, gm_id_curve)
 
     def _solve_vgs(self, profile, curve, target):
@@ -225,8 +230,7 @@ def inversion_coefficient(gm_id, n, ut):
 
 @lru_cache(maxsize=64)
 def table(device, corner, temp, directory=str(LUT_DIR)):
-    if device not in grid.DEVICES:
-        raise UnknownDeviceError(f"unknown device '{device}': tables exist for {sorted(grid.DEVICES)}")
+    grid.device(device)
     if corner not in grid.CORNERS:
         raise OffGridError(f"corner '{corner}' is not characterised ({', '.join(grid.CORNERS)})")
     if temp not in grid.TEMPS:

@@ -1,4 +1,4 @@
-"""Design charts from the lookup tables: python -m gilt.lut.plots OUTDIR"""
+"""Design charts from the lookup tables: python -m gilt.lut.plots OUTDIR [LUT]"""
 
 import sys
 from pathlib import Path
@@ -13,17 +13,18 @@ from PIL import Image
 from gilt.lut import grid
 from gilt.lut.lookup import LUT_DIR, OffGridError, lookup
 
-CHART_LENGTHS = (0.13, 0.5, 2.0, 10.0, 40.0)
+CHART_LENGTHS = (0.13, 0.45, 0.5, 2.0, 10.0, 40.0)    # those of each device's grid are drawn
 WIDTH = 5.0
 VDS = 0.6
 GM_ID = np.linspace(4, 28, 49)
 
 
-def curves(device, corner, temp, length):
+def curves(device, corner, temp, length, directory=LUT_DIR):
     rows = []
     for target in GM_ID:
         try:
-            rows.append(lookup(device, corner, temp, WIDTH, length, VDS, 0.0, gm_id=float(target)))
+            rows.append(lookup(device, corner, temp, WIDTH, length, VDS, 0.0, gm_id=float(target),
+                              directory=directory))
         except OffGridError:
             rows.append(None)
     keep = [(target, row) for target, row in zip(GM_ID, rows) if row is not None]
@@ -35,11 +36,12 @@ def curves(device, corner, temp, length):
 def chart(device, corner="tt", directory=LUT_DIR):
     figure, axes = plt.subplots(2, 3, figsize=(12, 7))
     styles = {0: ":", 27: "-", 100: "--"}
+    lengths = [length for length in CHART_LENGTHS if length in grid.lengths(device)]
     for temp in grid.TEMPS:
-        for index, length in enumerate(CHART_LENGTHS):
+        for index, length in enumerate(lengths):
             colour = f"C{index}"
             label = f"L={length:g} um" if temp == 27 else None
-            x, rows = curves(device, corner, temp, length)
+            x, rows = curves(device, corner, temp, length, directory)
             get = lambda key: np.array([row[key] for _, row in rows])
             axes[0, 0].semilogx(get("ic"), x, styles[temp], color=colour, label=label)
             axes[0, 1].semilogy(x, get("id_w") * 1e6, styles[temp], color=colour)
@@ -63,9 +65,10 @@ def chart(device, corner="tt", directory=LUT_DIR):
 
 def main(argv):
     outdir = Path(argv[0]) if argv else Path("build/lut-plots")
+    directory = Path(argv[1]) if len(argv) > 1 else LUT_DIR
     outdir.mkdir(parents=True, exist_ok=True)
     for device in grid.DEVICES:
-        figure = chart(device)
+        figure = chart(device, directory=directory)
         path = outdir / f"{device}.png"
         figure.savefig(path, dpi=55)
         plt.close(figure)

@@ -68,13 +68,13 @@ def _scaled(finger, fingers):
 
 
 def size(name, device, gm_id, length, drain_current, vds, vsb, corner="tt", temp=27, finger_width=None,
-         fingers=None, directory=LUT_DIR):
+         fingers=None, directory=LUT_DIR, widths=None):
     """Finger width and count for a gm/ID, L and ID, and the device's predicted small-signal figures.
 
     The predicted gm is gm/ID from the table times the drain current. With the
     finger width and count both given, only VGS and the figures are found.
     """
-    widths = grid.WIDTHS if finger_width is None else (finger_width,)
+    widths = candidates(device, finger_width, widths)
     if not drain_current > 0:
         raise SizingError(f"{name}: drain current {drain_current:g} A is not positive")
     if fingers is not None and fingers > MAX_FINGERS:
@@ -107,6 +107,13 @@ def size(name, device, gm_id, length, drain_current, vds, vsb, corner="tt", temp
                      directory)
 
 
+def candidates(device, finger_width, widths):
+    """Finger widths to try: the one given, else those given, else every width of the device's grid."""
+    if finger_width is not None:
+        return (finger_width,)
+    return grid.device(device).widths if widths is None else tuple(widths)
+
+
 def rounding_warning(name, requested, achieved, fingers, width):
     """The warning for a gm/ID moved by the finger rounding, or None within GM_ID_SHIFT."""
     if requested is None:
@@ -132,16 +139,19 @@ def _complete(name, device, corner, temp, width, count, length, vds, vsb, drain_
 
 def switch_bias(device, signal, supply):
     """VGS, VSB of a fully-on switch passing a signal at the given level."""
-    if grid.DEVICES.get(device) == +1:
+    if grid.device(device).sign == +1:
         return supply - signal, signal
     return signal, supply - signal
 
 
-def size_switch(name, device, ron_max, signal, supply=1.2, length=0.13, corner="ss", temp=0,
-                finger_width=None, fingers=None, directory=LUT_DIR):
-    """Least total width whose on-resistance at the signal level is at most ron_max."""
+def size_switch(name, device, ron_max, signal, supply=1.2, length=None, corner="ss", temp=0,
+                finger_width=None, fingers=None, directory=LUT_DIR, widths=None):
+    """Least total width whose on-resistance at the signal level is at most ron_max, by default at the
+    device's shortest L."""
     vgs, vsb = switch_bias(device, signal, supply)
-    widths = grid.WIDTHS if finger_width is None else (finger_width,)
+    definition = grid.device(device)
+    length = min(definition.singles) if length is None else length
+    widths = candidates(device, finger_width, widths)
     choices = []
     for width in widths:
         finger = lookup(device, corner, temp, width, length, 0.0, vsb, vgs=vgs, directory=directory)

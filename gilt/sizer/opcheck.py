@@ -94,13 +94,14 @@ def amp_devices(directory=LUT_DIR):
 
 
 def deck(sized):
-    sign = grid.DEVICES[sized.device]
+    definition = grid.device(sized.device)
+    sign = definition.sign
     count = grid.segments(sized.length)
     seg_length = sized.length if count == 1 else grid.SEGMENT
     nodes = ["0"] + [f"n{index}" for index in range(1, count)] + ["d"]
     switch = sized.kind == "switch"
     lines = [f"* gilt sizer check {sized.name} at {sized.corner}, {sized.temp} C",
-             f".lib cornerMOSlv.lib mos_{sized.corner}",
+             definition.statement(sized.corner),
              f".temp {sized.temp}",
              f"vg g 0 dc {sign * sized.vgs:.6g}" + ("" if switch else " ac 1"),
              f"vd d 0 dc {sign * sized.vds:.6g}" + (" ac 1" if switch else ""),

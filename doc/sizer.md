@@ -1,12 +1,14 @@
 # Sizer
 
 The sizer turns a request of gm/ID, L, drain current, VDS and VSB at one corner and temperature into a
-finger width from the characterised set (1, 2, 5 or 10 um) and a number of fingers. For each width it looks up
-the finger current at the requested gm/ID and rounds the drain current over it to whole fingers. Among the
+finger width from the device's characterised set (1, 2, 5 or 10 um for every device today) and a number of
+fingers. For each width it looks up the finger current at the requested gm/ID and rounds the drain current
+over it to whole fingers. Among the
 widths whose rounding moves the current density by less than 5 %, the widest is taken, so that the device has
 the fewest fingers. Otherwise the width with the least rounding wins. VGS is then solved for the exact finger
 current, and the predicted gm is the table's gm/ID at that point times the drain current. Stacks of 20, 40
-and 60 um are sized the same way.
+and 60 um are sized the same way. The thick-oxide `sg13_hv_nmos` is sized like the others on its own grid,
+L of 0.45, 1, 2, 4 or 10 um, and an L of the thin-oxide grid only (0.13 um, a stack) raises `OffGridError`.
 
 Whole fingers can move gm/ID away from the request, most of all when the current is near one finger's worth.
 Where the result is more than 5 % from the gm/ID asked, the record carries a `warning` that names the
@@ -15,6 +17,7 @@ fingers, both figures and the shift, the sizer raises a Python `RoundingWarning`
 
 A switch is sized for on-resistance instead. The gate is at the supply (NMOS) or at ground (PMOS), the
 signal level sets VGS and VSB, and the least total width whose 1/gds at VDS = 0 meets the limit is taken.
+Unless an L is given, a switch has the device's shortest L (0.13 um thin oxide, 0.45 um thick oxide).
 
 | limit | value | reason |
 |---|---|---|
@@ -28,12 +31,15 @@ raises `SizingError`.
 ## The .op check
 
 `make opcheck` sizes every device of `tests/cases/opcheck.cases.json` at each of its five corner and
-temperature points, the provisional devices of `inpair` and `chopper` at their own points, and the nine
-biased devices of one `chopamp` side (MT, MTX, M1p, MNCp, MPCp, MPFp, M2p, MLp and MCT1) at tt, 27 °C,
-ss, 0 °C and ff, 100 °C with the VDS and VSB of the amplifier's budget. Each device is simulated alone with
-`.op` for ID and `.ac` at 1 Hz for gm (gds for a switch, from an AC source on the drain at VDS = 0). Both
-must agree with the sizer within 5 %. The case set covers both devices, weak, moderate and strong inversion,
-L from 0.13 to 10 um, a 40 um NMOS stack, a 60 um PMOS stack and two switches.
+temperature points (eleven devices since the thick-oxide NMOS was added), the provisional devices of `inpair`
+and `chopper` at their own points, and the nine biased devices of one `chopamp` side (MT, MTX, M1p, MNCp,
+MPCp, MPFp, M2p, MLp and MCT1) at tt, 27 °C, ss, 0 °C and ff, 100 °C with the VDS and VSB of the amplifier's
+budget. Each device is simulated alone, in a deck that loads its own corner library (`cornerMOShv` for the
+thick oxide), with `.op` for ID and `.ac` at 1 Hz for gm (gds for a switch, from an AC source on the drain at
+VDS = 0). Both must agree with the sizer within 5 %. The case set covers every device, weak, moderate and
+strong inversion, L from 0.13 to 10 um, a 40 um NMOS stack, a 60 um PMOS stack and two switches. Its
+thick-oxide cases are `h_pair`, one side of the input pair at 460 nA and gm/ID 20 with L = 10 um, VDS 0.25 V
+and VSB 0.25 V, and `h_strong_short`, 20 uA at gm/ID 8 with L = 0.45 um.
 
 | quantity | worst error | where |
 |---|---|---|
@@ -49,6 +55,17 @@ with the widest width taken past 5 %, as the sizer did before, gave eleven, p_st
 by 32 %.
 In the same run the provisional pair, 4 fingers of 10 um by 10 um at 400 nA, runs at gm/ID 29 at tt, 27 °C,
 and the chopper NMOS of 1 um by 0.13 um has 2.14 kΩ at 0.35 V at ss, 0 °C.
+
+Our own run of `python -m gilt.sizer.opcheck --cases tests/cases/opcheck.cases.json` on the thick-oxide
+tables of this version and the thin-oxide tables then in use, the case file alone, gave 55 sized devices and 100 comparisons without a miss. The thick-oxide
+cases agree within 1.48 %:
+
+| case | ID, worst | gm, worst | sizes over the five points |
+|---|---|---|---|
+| `h_pair` | −1.27 % (ss, 0 °C) | −1.48 % (sf, 27 °C) | 3 to 19 fingers of 2, 5 or 10 um |
+| `h_strong_short` | −0.13 % (tt, 27 °C) | −0.10 % (tt, 27 °C) | one finger of 2 um, or four of 1 um at 100 °C |
+
+`h_strong_short` carries a rounding warning at tt and sf, 27 °C (gm/ID 7.46 and 7.36 for the 8 asked).
 
 The fault `gmid_inverted` makes the lookup return ID/gm where gm/ID is asked. signoff plants it in a copy of
 the project, where `make opcheck` fails and prints `opcheck FAILED`.
