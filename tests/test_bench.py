@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from gilt import bench, spice
-from gilt.amp.check import instances, parse
+from gilt.amp.check import NODES, instances, parse
 from gilt.bench.measure import MeasureError, at_frequency, passband, settle_time, smallest_margin
 from gilt.benchpost.loop import crossover, loop_gain
 
@@ -101,12 +101,23 @@ def test_garbled_record_fails():
         settle_time(t, v, 0.35, 1e-3, 0.0)
 
 
-# THE END STATE OF THE START-UP
+# THE DESIGNED STATE
 DESIGNED = {"v(vcm)": 0.37, "v(outp)": 0.37, "v(outn)": 0.37, "v(xdut.sp)": 0.37, "v(xdut.sn)": 0.37}
+PINS = dict(DESIGNED, **{"v(fbp)": 0.37, "v(fbn)": 0.37})
+# The first design at tt, 27 C, solved from a .nodeset with the outputs, summing nodes and first-stage
+# outputs at ground: its .ac then gave a peak gain of -18 dB
+SECOND = {"v(vcm)": 0.3659, "v(outp)": 0.0002, "v(outn)": 0.0002, "v(xdut.sp)": 0.0304, "v(xdut.sn)": 0.0304,
+          "v(fbp)": 0.0002, "v(fbn)": 0.0002}
 
 
-def test_designed_end_state_passes():
-    bench.designed_state(DESIGNED)
+def shifted(state, shift):
+    return {name: value + shift.get(name, 0.0) for name, value in state.items()}
+
+
+def test_designed_state_passes_and_gives_its_note():
+    note = bench.designed_state(PINS, "the operating point of loop", feedback=True)
+    assert note.startswith("the operating point of loop: vcm 370.0 mV")
+    assert "feedback-pin difference +0.0 mV" in note
 
 
 @pytest.mark.parametrize("shift", [
@@ -116,32 +127,289 @@ def test_designed_end_state_passes():
     {"v(outp)": -0.0195, "v(outn)": 0.0195},
     {"v(xdut.sp)": 0.039, "v(xdut.sn)": 0.039},
     {"v(xdut.sp)": -0.039, "v(xdut.sn)": -0.039},
+    {"v(xdut.sp)": 0.0195, "v(xdut.sn)": -0.0195},
+    {"v(xdut.sp)": -0.0195, "v(xdut.sn)": 0.0195},
+    {"v(fbp)": 0.039, "v(fbn)": 0.039},
+    {"v(fbp)": -0.039, "v(fbn)": -0.039},
+    {"v(fbp)": 0.0195, "v(fbn)": -0.0195},
+    {"v(fbp)": -0.0195, "v(fbn)": 0.0195},
 ])
-def test_end_state_just_inside_each_limit_passes(shift):
-    bench.designed_state({name: value + shift.get(name, 0.0) for name, value in DESIGNED.items()})
+def test_state_just_inside_each_limit_passes(shift):
+    bench.designed_state(shifted(PINS, shift), feedback=True)
 
 
 @pytest.mark.parametrize("shift, what", [
-    ({"v(outp)": 0.041, "v(outn)": 0.041}, "output common mode"),
-    ({"v(outp)": -0.041, "v(outn)": -0.041}, "output common mode"),
-    ({"v(outp)": 0.0205, "v(outn)": -0.0205}, "differential output"),
-    ({"v(outp)": -0.0205, "v(outn)": 0.0205}, "differential output"),
-    ({"v(xdut.sp)": 0.041, "v(xdut.sn)": 0.041}, "summing-node common mode"),
-    ({"v(xdut.sp)": -0.041, "v(xdut.sn)": -0.041}, "summing-node common mode"),
+    ({"v(outp)": 0.041, "v(outn)": 0.041}, "output common mode against vcm is 41.0 mV"),
+    ({"v(outp)": -0.041, "v(outn)": -0.041}, "output common mode against vcm is -41.0 mV"),
+    ({"v(outp)": 0.0205, "v(outn)": -0.0205}, "differential output is 41.0 mV"),
+    ({"v(outp)": -0.0205, "v(outn)": 0.0205}, "differential output is -41.0 mV"),
+    ({"v(xdut.sp)": 0.041, "v(xdut.sn)": 0.041}, "summing-node common mode against vcm is 41.0 mV"),
+    ({"v(xdut.sp)": -0.041, "v(xdut.sn)": -0.041}, "summing-node common mode against vcm is -41.0 mV"),
+    ({"v(xdut.sp)": 0.0205, "v(xdut.sn)": -0.0205}, "summing-node difference is 41.0 mV"),
+    ({"v(xdut.sp)": -0.0205, "v(xdut.sn)": 0.0205}, "summing-node difference is -41.0 mV"),
+    ({"v(fbp)": 0.041, "v(fbn)": 0.041}, "feedback-pin common mode against vcm is 41.0 mV"),
+    ({"v(fbp)": -0.041, "v(fbn)": -0.041}, "feedback-pin common mode against vcm is -41.0 mV"),
+    ({"v(fbp)": 0.0205, "v(fbn)": -0.0205}, "feedback-pin difference is 41.0 mV"),
+    ({"v(fbp)": -0.0205, "v(fbn)": 0.0205}, "feedback-pin difference is -41.0 mV"),
 ])
-def test_end_state_just_past_each_limit_fails(shift, what):
+def test_state_just_past_each_limit_fails(shift, what):
     with pytest.raises(bench.BenchError, match=what):
-        bench.designed_state({name: value + shift.get(name, 0.0) for name, value in DESIGNED.items()})
+        bench.designed_state(shifted(PINS, shift), feedback=True)
+
+
+def test_feedback_pins_are_judged_only_where_the_deck_has_them():
+    bench.designed_state(shifted(PINS, {"v(fbp)": 0.5}))
+    with pytest.raises(bench.BenchError, match="gives no v\\(fbn\\)"):
+        bench.designed_state({name: value for name, value in PINS.items() if name != "v(fbn)"}, feedback=True)
+
+
+def test_second_state_fails():
+    with pytest.raises(bench.BenchError, match="output common mode against vcm is -365.7 mV"):
+        bench.designed_state(SECOND, "the operating point of ac, phase a")
 
 
 @pytest.mark.parametrize("state", [
     {name: value for name, value in DESIGNED.items() if name != "v(xdut.sn)"},
     dict(DESIGNED, **{"v(vcm)": float("nan")}),
+    dict(DESIGNED, **{"v(outn)": float("inf")}),
     dict(DESIGNED, **{"v(outp)": "garbled"}),
+    dict(DESIGNED, **{"v(xdut.sp)": None}),
 ])
-def test_missing_or_garbled_end_state_fails(state):
-    with pytest.raises(bench.BenchError):
+def test_missing_or_garbled_state_fails(state):
+    with pytest.raises(bench.BenchError, match="gives"):
         bench.designed_state(state)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the state is judged against vcm, so a point with vcm at ground "
+                                       "together with the outputs and summing nodes passes")
+def test_state_with_vcm_at_ground_fails():
+    with pytest.raises(bench.BenchError):
+        bench.designed_state({name: 0.0 for name in bench.STATE})
+
+
+# THE PRINTED OPERATING POINT
+def state_log(folder, state, before=()):
+    """A run folder whose log holds `before` and then the values of `state` as ngspice prints them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = list(before) + [f"{name} = {value:e}" if isinstance(value, float) else f"{name} = {value}"
+                            for name, value in state.items()]
+    (folder / f"{folder.name}.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+# What ngspice 45 printed for the deck of test_operating_state_of_a_real_run with a node that only a current
+# source reaches, and in FAILED_LINES for the same deck with an element whose current diverges
+# (b1 diverge 0 i=-exp(v(diverge)*50) behind 1 ohm from vcm), where every method failed
+FALLBACK_LOG = """Warning: singular matrix:  check node undriven
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+Note: No compatibility mode selected!
+Circuit: * designed-state nodes without the amplifier
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Using SPARSE 1.3 as Direct Linear Solver
+No. of Data Rows : 1
+v(vcm) = 8.000000e-01
+v(outp) = 8.000000e-01
+v(outn) = 8.000000e-01
+v(xdut.sp) = 8.000000e-01
+v(xdut.sn) = 8.000000e-01
+Note: Simulation executed from .control section
+"""
+FALLBACK_NOTES = FALLBACK_LOG.splitlines()[:9]  # up to the end of the transient
+FAILED_LINES = ["Note: Transient op started", "Error: Transient op failed, timestep too small",
+                "Error: The operating point could not be simulated successfully.",
+                "doAnalyses: OP:  Timestep too small; trouble with node \"diverge\"", "op simulation(s) aborted",
+                "DC solution failed -"]
+
+
+def test_designed_log_passes(tmp_path):
+    note = bench.operating_state(state_log(tmp_path / "ac_a", DESIGNED), "the operating point of ac, phase a")
+    assert "summing-node common mode against vcm +0.0 mV" in note
+
+
+def test_second_state_log_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="ac, phase a is not the designed state: output common mode"):
+        bench.operating_state(state_log(tmp_path / "ac_a", SECOND), "the operating point of ac, phase a")
+
+
+def test_transient_fallback_fails(tmp_path):
+    folder = tmp_path / "op"
+    folder.mkdir()
+    (folder / "op.log").write_text(FALLBACK_LOG)
+    with pytest.raises(bench.BenchError, match="no DC solution: ngspice reported 'Note: Transient op started'"):
+        bench.operating_state(folder, "the operating point of op")
+
+
+@pytest.mark.parametrize("line", FAILED_LINES)
+def test_failed_op_fails_beside_designed_values(tmp_path, line):
+    folder = state_log(tmp_path / "noise_b", DESIGNED, ["Warning: source stepping failed", line])
+    with pytest.raises(bench.BenchError, match="no DC solution"):
+        bench.operating_state(folder, "the operating point of noise, phase b")
+
+
+@pytest.mark.parametrize("line, route", [("Note: Source stepping completed", "source stepping"),
+                                         ("Note: Dynamic gmin stepping completed", "dynamic gmin stepping"),
+                                         ("Note: True gmin stepping completed", "true gmin stepping")])
+def test_stepping_is_named_in_the_note(tmp_path, line, route):
+    folder = state_log(tmp_path / "op", DESIGNED, ["Warning: Dynamic gmin stepping failed", line])
+    assert bench.operating_state(folder, "the operating point of op").startswith(f"the operating point of op (after {route}): vcm")
+
+
+@pytest.mark.parametrize("values", [
+    {name: value for name, value in DESIGNED.items() if name != "v(outn)"},
+    dict(DESIGNED, **{"v(outp)": "nan"}),
+    dict(DESIGNED, **{"v(xdut.sp)": "3.7e-01x"}),
+])
+def test_missing_or_garbled_printed_value_fails(tmp_path, values):
+    with pytest.raises(bench.BenchError, match="the operating point of op( gives no|: cannot read)"):
+        bench.operating_state(state_log(tmp_path / "op", values), "the operating point of op")
+
+
+def test_missing_log_fails(tmp_path):
+    (tmp_path / "op").mkdir()
+    with pytest.raises(bench.BenchError, match="left no log"):
+        bench.operating_state(tmp_path / "op", "the operating point of op")
+
+
+# Nodes of the state's names around resistors, so that the deck solves in a moment
+STATE_DECK = ["* designed-state nodes without the amplifier", ".subckt half vcm", "rsp sp vcm 1meg", "rsn sn vcm 1meg",
+              ".ends half", "vcm vcm 0 0.8", "rop outp vcm 1k", "ron outn vcm 1k", "xdut vcm half"]
+
+
+@pytest.mark.parametrize("extra, passes", [([], True), (["i1 0 undriven 1n", "c1 undriven 0 1p"], False)])
+def test_operating_state_of_a_real_run(tmp_path, extra, passes):
+    context = bench.Context("tt", 27, 1.2, tmp_path / "header.spice", tmp_path / "chopamp.spice", tmp_path)
+    folder = bench.run(context, "state", STATE_DECK + extra + bench.control(*bench.state_probe()))
+    if passes:
+        assert bench.operating_state(folder, "the deck").startswith("the deck: vcm 800.0 mV")
+    else:
+        # ngspice gives the node 10 mV from its transient and exits without an error
+        with pytest.raises(bench.BenchError, match="no DC solution: ngspice reported 'Note: Transient op"):
+            bench.operating_state(folder, "the deck")
+
+
+# EVERY BENCH JUDGES THE STATE OF EVERY DC SOLUTION
+def small_signal_plot(folder, name):
+    """One plot that serves every small-signal bench: a band-pass gain, 9 Mohm, 80 nV/rtHz and a single-pole
+    loop gain of 1000, written as both injection ratios of the loop bench (2T + 1 each gives back T)."""
+    f = np.logspace(-4, 7, 441)
+    loop = 1e3 / (1 + 1j * f / 10)
+    return [{"frequency": f.astype(complex), "gain": bandpass(f), "zin": np.array([9e6 + 0j]),
+             "inoise_spectrum": np.full(len(f), 80e-9 + 0j), "ratio": loop if folder.name == "open_loop" else 2 * loop + 1}]
+
+
+def noted(function):
+    """A bench function that takes a list of notes, called so that it returns them."""
+    def call(context):
+        notes = []
+        function(context, notes=notes)
+        return notes
+    return call
+
+
+def plain(name, function):
+    """The bench called as the chop bench and the hand calculations call the static gain and the open loop."""
+    return {"static_gain": lambda context: bench.static_gain(context),
+            "open_loop": lambda context: bench.open_loop(context)}.get(name, function)
+
+
+# Each bench, as a function that returns its notes, and its runs in order
+BENCH_RUNS = {
+    "op": (lambda context: bench.op(context)[1], ["op"]),
+    "ac": (lambda context: bench.ac(context)[1], ["ac_a", "zin_a", "ac_b", "zin_b"]),
+    "noise": (lambda context: bench.noise(context)[1], ["noise_a", "noise_b"]),
+    "loop": (lambda context: bench.loop(context)[1],
+             [f"loop_{mode}_{injection}_{phase}" for phase in "ab" for mode in ("differential", "common")
+              for injection in ("voltage", "current")]),
+    "static_gain": (noted(bench.static_gain), ["static_gain"]),
+    "open_loop": (noted(bench.open_loop), ["open_loop"]),
+}
+
+
+def faked_runs(tmp_path, monkeypatch, wrong=(), fallback=()):
+    """Benches whose runs print the designed state, or the second state for the runs named in `wrong`, and
+    whose runs named in `fallback` print ngspice's transient fallback ahead of it. Returns the context and
+    the decks by run name."""
+    decks = {}
+    designed = {**{name: 0.37 for name in NODES.values()}, **PINS, "i(vdd)": -1.4e-6}
+    second = {**{name: 0.0 for name in NODES.values()}, **SECOND, "i(vdd)": -0.5e-6}
+
+    def fake(context, name, lines, outputs=()):
+        decks[name] = lines
+        before = FALLBACK_NOTES if name in fallback else ()
+        return state_log(tmp_path / "runs" / name, second if name in wrong else designed, before)
+
+    monkeypatch.setattr(bench, "settled", lambda context, clock: ".nodeset v(outp)=0.37 v(outn)=0.37")
+    monkeypatch.setattr(bench, "run", fake)
+    monkeypatch.setattr(bench, "raw", small_signal_plot)
+    monkeypatch.setattr(bench, "design_from_record", lambda: None)
+    monkeypatch.setattr(bench, "instances", lambda design: [])
+    monkeypatch.setattr(bench, "margins_of", lambda values, design: {"MT": 0.05})
+    header = tmp_path / "header.spice"
+    header.write_text("* tt temp=27\n.temp 27\n")
+    return bench.Context("tt", 27, 1.2, header, tmp_path / "chopamp.spice", tmp_path), decks
+
+
+@pytest.mark.parametrize("name", BENCH_RUNS)
+def test_every_bench_prints_the_state_of_each_run(tmp_path, monkeypatch, name):
+    function, runs = BENCH_RUNS[name]
+    context, decks = faked_runs(tmp_path, monkeypatch)
+    notes = function(context)
+    assert list(decks) == runs
+    assert len([note for note in notes if ": vcm 370.0 mV" in note]) == len(runs)
+    feedback = name in ("loop", "open_loop")
+    for lines in decks.values():
+        control = lines[lines.index(".control"):]
+        # The state is solved and printed ahead of the small-signal analysis, which solves it again
+        analysis = [index for index, line in enumerate(control) if line.split()[0] in ("ac", "noise")]
+        printed = "print " + " ".join(bench.STATE + (bench.FEEDBACK if feedback else ()))
+        assert control.index("op") < control.index(printed)
+        assert all(control.index("op") < index for index in analysis)
+        assert (len(analysis) == 1) == (name != "op")
+
+
+@pytest.mark.parametrize("name", BENCH_RUNS)
+def test_every_bench_fails_in_the_second_state(tmp_path, monkeypatch, name):
+    function, runs = BENCH_RUNS[name]
+    context, decks = faked_runs(tmp_path, monkeypatch, wrong=runs)
+    with pytest.raises(bench.BenchError, match="is not the designed state: output common mode against vcm is -365.7 mV"):
+        plain(name, function)(context)
+    assert list(decks) == runs[:1]
+
+
+@pytest.mark.parametrize("name", BENCH_RUNS)
+def test_every_bench_fails_on_a_transient_fallback(tmp_path, monkeypatch, name):
+    function, runs = BENCH_RUNS[name]
+    context, decks = faked_runs(tmp_path, monkeypatch, fallback=runs[-1:])
+    with pytest.raises(bench.BenchError, match="is no DC solution: ngspice reported 'Note: Transient op started'"):
+        plain(name, function)(context)
+    assert list(decks) == runs
+
+
+@pytest.mark.parametrize("name, wrong, subject", [
+    ("ac", "zin_b", "zin, phase b"),
+    ("noise", "noise_b", "noise, phase b"),
+    ("loop", "loop_common_current_b", "common loop, current injection, phase b"),
+])
+def test_bench_fails_when_its_last_run_alone_is_in_the_second_state(tmp_path, monkeypatch, name, wrong, subject):
+    function, runs = BENCH_RUNS[name]
+    context, decks = faked_runs(tmp_path, monkeypatch, wrong=(wrong,))
+    with pytest.raises(bench.BenchError, match=f"{subject} is not the designed state"):
+        function(context)
+    assert list(decks) == runs
+
+
+def test_chop_bench_fails_on_the_state_of_its_static_gain_before_the_transient(tmp_path, monkeypatch):
+    context, decks = faked_runs(tmp_path, monkeypatch, wrong=("static_gain",))
+    monkeypatch.setattr(bench, "chopped", lambda *arguments, **keywords: pytest.fail("the transient ran"))
+    with pytest.raises(bench.BenchError, match="static gain is not the designed state"):
+        bench.chop(context)
 
 
 def startup_record(tmp_path, monkeypatch, end=bench.SETTLE, level=0.37, start=0.37, constants=(20e-6, 20e-6)):
@@ -264,10 +532,8 @@ def test_sweep_without_a_lower_corner_fails():
 def test_ac_bench_fails_without_a_lower_corner(tmp_path, monkeypatch):
     f = np.logspace(-4, 6, 401)
     plot = {"frequency": f.astype(complex), "gain": bandpass(f, low=1e-6), "zin": np.array([9e6 + 0j])}
-    monkeypatch.setattr(bench, "settled", lambda context, clock: ".nodeset v(outp)=0.37 v(outn)=0.37")
-    monkeypatch.setattr(bench, "run", lambda context, name, lines, outputs=(): tmp_path)
+    context, _ = faked_runs(tmp_path, monkeypatch)
     monkeypatch.setattr(bench, "raw", lambda folder, name: [plot])
-    context = bench.Context("tt", 27, 1.2, tmp_path / "header.spice", tmp_path / "chopamp.spice", tmp_path)
     with pytest.raises(bench.BenchError, match="high-pass corner"):
         bench.ac(context)
 
@@ -475,3 +741,29 @@ def test_chop_ripple_of_a_known_pair_offset(tmp_path, monkeypatch):
     assert 0.6 * triangle < figures["ripple_mvpp"] < triangle
     # The chopper removes the offset itself: 0.008 uV when written
     assert abs(figures["offset_uv"]) < 1.0
+
+
+# SUMMING NODES AT THE RELEASE OF RESET
+def release_waves(offset):
+    time = np.array([0.0, 1e-3, 2e-3])
+    vcm = np.full(3, 0.76)
+    return time, {"v(vcm)": vcm, "v(xdut.sp)": vcm + offset, "v(xdut.sn)": vcm + offset}
+
+
+@pytest.mark.parametrize("offset", [4.9e-3, -4.9e-3])
+def test_release_level_just_inside_passes(offset):
+    time, waves = release_waves(offset)
+    assert bench.reset_level(time, waves, 1e-3) == pytest.approx(offset, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [5.1e-3, -5.1e-3, -86e-3])
+def test_release_level_just_past_fails(offset):
+    time, waves = release_waves(offset)
+    with pytest.raises(bench.BenchError, match="as reset is released"):
+        bench.reset_level(time, waves, 1e-3)
+
+
+def test_release_level_outside_the_record_fails():
+    time, waves = release_waves(0.0)
+    with pytest.raises(bench.BenchError, match="does not hold"):
+        bench.reset_level(time, waves, 3e-3)

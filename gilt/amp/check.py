@@ -22,6 +22,9 @@ NODES = {"vcm": "v(vcm)", "vtail": "v(xdut.tail)", "vd1": "v(xdut.dp)", "o1": "v
 NODE_TOLERANCE = 0.04      # V, node against the table budget
 MISSES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "ampcheck_misses.csv"
 SETTLE = 5e-3              # s of transient after reset before the state is taken
+HOLD = 1e10                # ohm, noiseless, from each node of HELD to vcm
+CHOKE = 1e15               # H, in series with HOLD
+HELD = ("sp", "sn", "prp", "prn")
 
 
 class CheckError(RuntimeError):
@@ -30,14 +33,15 @@ class CheckError(RuntimeError):
 
 def header(corner, temp, netlist):
     capacitors = CAPACITOR_CORNER.get(corner, "cap_typ")
-    return [f".lib cornerMOSlv.lib mos_{corner}", f".lib cornerCAP.lib {capacitors}", f".include {netlist}",
+    return [f".lib cornerMOSlv.lib mos_{corner}", f".lib cornerMOShv.lib mos_{corner}",
+            f".lib cornerCAP.lib {capacitors}", f".include {netlist}",
             f".temp {temp}"]
 
 
 def sources(ramp):
     if ramp:
         supply = ["vdd vdd 0 pwl(0 0 20u 1.2)", "ib vdd ibias pwl(0 0 20u 45n)",
-                  "vrst rst 0 pwl(0 0 20u 1.2 300u 1.2 310u 0)"]
+                  "vrst rst 0 pwl(0 0 20u 1.2 1000u 1.2 1010u 0)"]
     else:
         supply = ["vdd vdd 0 1.2", "ib vdd ibias 45n", "vrst rst 0 0"]
     return supply + ["vclk clk 0 0", "vinp inp 0 0.35", "vinn inn 0 0.35", "cl1 outp 0 1p", "cl2 outn 0 1p",
@@ -90,9 +94,26 @@ def instances(design):
     return names
 
 
+def hold():
+    """Noiseless 10 Gohm and a choke of 1e15 H in series from each node of HELD to vcm.
+
+    The pseudo-resistors leave the summing nodes and their own middle nodes with as little as 1e-15 S when
+    cold. From the settled state Newton then fails, gmin and source stepping fail, and the transient
+    fallback ends in the second DC state. At ss, 0 C .op converges with 10 Gohm on each node and not with
+    100 Gohm. The nodes would take hours to leave the level that reset gives them, so the resistors model
+    the amplifier after reset and not after an hour, and they hold the summing-node error near zero where
+    the pseudo-resistors conduct less. The choke opens them above 2 uHz, so the ac, loop and noise
+    analyses and the transients see the pseudo-resistors alone.
+    """
+    lines = []
+    for node in HELD:
+        lines += [f"rhold{node} xdut.{node} hold{node} {HOLD:g} noisy=0", f"lhold{node} hold{node} vcm {CHOKE:g}"]
+    return lines
+
+
 def op_deck(corner, temp, netlist, nodes, design):
     lines = [f"* gilt chopamp operating point at {corner}, {temp} C"] + header(corner, temp, netlist)
-    lines += sources(ramp=False) + [nodes, ".options gmin=1e-15", ".control", "set num_threads=1", "op"]
+    lines += sources(ramp=False) + [nodes, *hold(), ".options gmin=1e-15", ".control", "set num_threads=1", "op"]
     lines.append("print " + " ".join(NODES.values()) + " v(outn) i(vdd)")
     for device, instance in instances(design):
         model = "n" + device.model
@@ -106,7 +127,7 @@ def noise_deck(corner, temp, netlist, nodes, frequency):
     """.noise from the solved operating point, input between inp and inn, output between the outputs."""
     lines = [f"* gilt chopamp input noise at {corner}, {temp} C"] + header(corner, temp, netlist)
     lines += [line for line in sources(ramp=False) if not line.startswith(("vinp", "vinn"))]
-    lines += ["vin inp inn dc 0 ac 1", "vcmi inn 0 0.35", nodes, ".options gmin=1e-15", ".control",
+    lines += ["vin inp inn dc 0 ac 1", "vcmi inn 0 0.35", nodes, *hold(), ".options gmin=1e-15", ".control",
               "set num_threads=1", "op", "print v(outp) v(outn)",
               f"noise v(outp,outn) vin dec 1 {frequency:g} {frequency * 10:g}", "setplot noise1",
               "let vn = inoise_spectrum[0]", "print vn", ".endc", ".end"]

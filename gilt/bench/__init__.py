@@ -4,6 +4,7 @@ import hashlib
 import inspect
 import math
 import os
+import re
 import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from gilt import spice
-from gilt.amp.check import NODES, instances, margins_of, nodeset, parse
+from gilt.amp.check import NODES, hold, instances, margins_of, nodeset, parse
 from gilt.benchpost import PostError
 from gilt.benchpost.chop import peak_to_peak, sine_amplitude, whole_periods, window_average
 from gilt.benchpost.loop import crossover, loop_gain
@@ -29,12 +30,15 @@ AC_START = 1e-4
 NOISE_FREQUENCY = 1e3
 PHASES = {"a": 0, "b": 1}  # clk held low, then high
 SETTLE = 5e-3
-# us; the ramped supply holds rst high until 300 us and releases it by here. Written in us in the deck:
-# the same instants written as 0.0003 and 0.00031 s moved the settled state at fs, 0 C to another wrong
-# DC state (design review R16), which drew 1.685 uA
-RESET_END_US = 310
-FINAL_TOLERANCE = 0.04     # V, end of the start-up against vcm (the node limit of ampcheck)
+# us; the ramped supply holds rst high until 1000 us and releases it by here. The replica's 45 nA charges
+# vcm with both summing nodes on it, about 33 pF, and reaches 0.82 V only after 600 us at ss, 0 C. Written
+# in us in the deck: with the first design the same instants written in s moved the settled state at
+# fs, 0 C to another wrong DC state (design review R16)
+RESET_END_US = 1010
+FINAL_TOLERANCE = 0.04     # V, outputs, summing nodes and feedback pins against vcm (the node limit of ampcheck)
 STARTUP_TOLERANCE = 1e-3   # V, band about each output's final value
+RELEASE_TOLERANCE = 5e-3   # V, summing nodes against vcm as reset is released
+RELEASE_EDGE = 10e-6       # s, the falling edge of rst that ends at RESET_END_US
 FINAL_WINDOW = 0.5e-3      # s at the end of the start-up record that gives the final state
 CHOP = 10e3
 CHOP_EDGE = 100e-9        # s; 10 ns and 50 ns edges stop mismatch samples on a time step at node ibias
@@ -49,6 +53,13 @@ CHOP_AVERAGE = 10          # periods averaged, and again for the settling figure
 SINE = 500.0
 SINE_AMPLITUDE = 1e-3
 SINE_STEP = 0.5e-6         # s; at 1 us the sine run stops on a time step at node ibias (tt, 27 C, 0.65 to 2.5 ms)
+STATE = ("v(vcm)", "v(outp)", "v(outn)", "v(xdut.sp)", "v(xdut.sn)")
+FEEDBACK = ("v(fbp)", "v(fbn)")
+# ngspice falls back to a short transient when .op does not converge and gives no error when it ends,
+# although that transient ends on no DC solution. Its notes of the fallback and of a failed .op void the point.
+FALLBACK = re.compile(r"transient op|operating point could not be simulated|simulation\(s\) aborted|"
+                      r"dc solution failed|timestep too small", re.IGNORECASE)
+ROUTE = re.compile(r"((?:\w+ )?(?:gmin|source) stepping) completed", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -103,7 +114,7 @@ def supplies(context, *, ramp=False, clock=0, feedback=True, inputs=True):
     vdd = context.vdd
     if ramp:
         lines = [f"vdd vdd 0 pwl(0 0 20u {vdd})", f"ib vdd ibias pwl(0 0 20u {IBIAS})",
-                 f"vrst rst 0 pwl(0 0 20u {vdd} {RESET_END_US - 10:g}u {vdd} {RESET_END_US:g}u 0)"]
+                 f"vrst rst 0 pwl(0 0 20u {vdd} {RESET_END_US - RELEASE_EDGE * 1e6:g}u {vdd} {RESET_END_US:g}u 0)"]
     else:
         lines = [f"vdd vdd 0 {vdd}", f"ib vdd ibias {IBIAS}", "vrst rst 0 0"]
     lines += [f"vclk clk 0 {clock * vdd}", f"cl1 outp 0 {LOAD}", f"cl2 outn 0 {LOAD}"]
@@ -116,7 +127,7 @@ def supplies(context, *, ramp=False, clock=0, feedback=True, inputs=True):
 
 def differential_input(context, clock):
     """An AC source across the inputs, their DC level, and the settled state of the clock phase."""
-    return [f"vin inp inn dc 0 ac 1", f"vcmi inn 0 {INPUT_LEVEL}", settled(context, clock)]
+    return [f"vin inp inn dc 0 ac 1", f"vcmi inn 0 {INPUT_LEVEL}", settled(context, clock), *hold()]
 
 
 def control(*body):
@@ -233,17 +244,81 @@ def raw(folder, name):
     return spice.read_raw(folder / name)
 
 
+# THE DESIGNED STATE
+def designed_state(state, subject="the end of the start-up", feedback=False):
+    """Fail unless `state` is the designed DC state, and return a note that gives it.
+
+    `state` maps the nodes of STATE, and with `feedback` those of FEEDBACK, to volts. In the designed
+    state the outputs, the summing nodes and the feedback pins sit at vcm, each pair balanced. The second
+    DC state, with the outputs at ground, settles as quietly and solves as readily as the designed one.
+    """
+    values = {}
+    for name in STATE + (FEEDBACK if feedback else ()):
+        try:
+            values[name] = float(state[name])
+        except KeyError:
+            raise BenchError(f"{subject} gives no {name}") from None
+        except (TypeError, ValueError):
+            raise BenchError(f"{subject} gives {name} = {state[name]!r}, which is not a number") from None
+        if not math.isfinite(values[name]):
+            raise BenchError(f"{subject} gives {name} = {values[name]}, which is not a number")
+    vcm = values["v(vcm)"]
+    pairs = [("output", "v(outp)", "v(outn)"), ("summing-node", "v(xdut.sp)", "v(xdut.sn)")]
+    if feedback:
+        pairs.append(("feedback-pin", "v(fbp)", "v(fbn)"))
+    checks = []
+    for what, plus, minus in pairs:
+        checks += [(f"{what} common mode against vcm", (values[plus] + values[minus]) / 2 - vcm),
+                   ("differential output" if what == "output" else f"{what} difference", values[plus] - values[minus])]
+    note = f"{subject}: vcm {vcm * 1e3:.1f} mV, " + ", ".join(f"{what} {value * 1e3:+.1f} mV" for what, value in checks)
+    for what, value in checks:
+        if not abs(value) <= FINAL_TOLERANCE:
+            raise BenchError(f"{subject} is not the designed state: {what} is {value * 1e3:.1f} mV, "
+                             f"beyond {FINAL_TOLERANCE * 1e3:g} mV ({note})")
+    return note
+
+
+def operating_state(folder, subject, feedback=False):
+    """The state that the run in `folder` printed after its .op, judged by designed_state.
+
+    A log that shows .op failing or falling back to a transient fails, as does a missing or garbled value.
+    A point that needed gmin or source stepping is a DC solution, and the note names the stepping.
+    """
+    log = Path(folder) / f"{Path(folder).name}.log"
+    try:
+        text = log.read_text(errors="replace")
+    except FileNotFoundError:
+        raise BenchError(f"{subject}: the run left no log {log}") from None
+    for line in text.splitlines():
+        if FALLBACK.search(line):
+            raise BenchError(f"{subject} is no DC solution: ngspice reported '{line.strip()}' ({log})")
+    route = ROUTE.search(text)
+    if route:
+        subject += f" (after {route.group(1).lower()})"
+    try:
+        values = spice.printed(log)
+    except spice.SpiceError as error:
+        raise BenchError(f"{subject}: {error}") from None
+    return designed_state(values, subject, feedback)
+
+
+def state_probe(feedback=False):
+    """Control lines that solve and print the operating point ahead of a small-signal analysis."""
+    return ["op", "print " + " ".join(STATE + (FEEDBACK if feedback else ()))]
+
+
 # BENCHES
 def op(context):
     design = design_from_record()
-    lines = preamble(context, "gilt chopamp operating point") + supplies(context) + [settled(context, 0)]
-    probes = [f"print {probe}" for probe in NODES.values()] + ["print v(xdut.sn) i(vdd)"]
+    lines = preamble(context, "gilt chopamp operating point") + supplies(context) + [settled(context, 0), *hold()]
+    probes = [f"print {probe}" for probe in NODES.values()] + ["print i(vdd)"]
     for device, instance in instances(design):
         model = "n" + device.model
         probes += [f"print @n.{instance}.{model}[{quantity}]" for quantity in ("vds", "vdss", "ids", "gm")]
-    folder = run(context, "op", lines + control("op", *probes))
+    folder = run(context, "op", lines + control(*state_probe(), *probes))
+    state = operating_state(folder, "the operating point of op")
     values = parse(folder / "op.log")
-    needed = list(NODES.values()) + ["v(xdut.sn)", "i(vdd)"]
+    needed = list(NODES.values()) + list(STATE) + ["i(vdd)"]
     missing = [name for name in needed if name not in values]
     if missing:
         raise BenchError(f"{folder / 'op.log'} printed no {', '.join(missing)}")
@@ -253,7 +328,7 @@ def op(context):
     return {"idd_ua": -values["i(vdd)"] * 1e6,
             "margin_mv": margin * 1e3,
             "vsum_mv": ((values["v(xdut.sp)"] + values["v(xdut.sn)"]) / 2 - values["v(vcm)"]) * 1e3}, \
-        [f"smallest margin on {device}"]
+        [state, f"smallest margin on {device}"]
 
 
 def highpass(band, start, phase):
@@ -270,7 +345,9 @@ def ac(context):
         lines = preamble(context, f"gilt chopamp closed-loop ac, phase {phase}") + \
             supplies(context, clock=clock, inputs=False) + differential_input(context, clock)
         folder = run(context, f"ac_{phase}", lines + control(
-            f"ac dec 40 {AC_START:g} 1e6", "let gain = v(outp) - v(outn)", "write ac.raw frequency gain"), ("ac.raw",))
+            *state_probe(), f"ac dec 40 {AC_START:g} 1e6", "let gain = v(outp) - v(outn)",
+            "write ac.raw frequency gain"), ("ac.raw",))
+        notes.append(operating_state(folder, f"the operating point of ac, phase {phase}"))
         plot = raw(folder, "ac.raw")[0]
         band = highpass(passband(plot["frequency"].real, plot["gain"]), plot["frequency"].real[0], phase)
         for name in ("gain_db", "bw_hz", "fhp_hz"):
@@ -278,27 +355,29 @@ def ac(context):
         # One input driven, the other held at its DC level
         lines = preamble(context, f"gilt chopamp input impedance, phase {phase}") + \
             supplies(context, clock=clock, inputs=False) + \
-            [f"vinp inp 0 dc {INPUT_LEVEL} ac 1", f"vinn inn 0 {INPUT_LEVEL}", settled(context, clock)]
+            [f"vinp inp 0 dc {INPUT_LEVEL} ac 1", f"vinn inn 0 {INPUT_LEVEL}", settled(context, clock), *hold()]
         folder = run(context, f"zin_{phase}", lines + control(
-            f"ac lin 1 {ZIN_FREQUENCY:g} {ZIN_FREQUENCY:g}", "let zin = v(inp) / (-i(vinp))",
+            *state_probe(), f"ac lin 1 {ZIN_FREQUENCY:g} {ZIN_FREQUENCY:g}", "let zin = v(inp) / (-i(vinp))",
             "write zin.raw frequency zin"), ("zin.raw",))
+        notes.append(operating_state(folder, f"the operating point of zin, phase {phase}"))
         figures.setdefault("zin_mohm", []).append(abs(raw(folder, "zin.raw")[0]["zin"][0]) / 1e6)
         notes.append(f"phase {phase}: peak at {band['peak_hz']:.4g} Hz")
     return figures, notes
 
 
 def noise(context):
-    figures = {}
+    figures, notes = {}, []
     for phase, clock in PHASES.items():
         lines = preamble(context, f"gilt chopamp input noise, phase {phase}") + \
             supplies(context, clock=clock, inputs=False) + differential_input(context, clock)
         folder = run(context, f"noise_{phase}", lines + control(
-            f"noise v(outp,outn) vin dec 10 {NOISE_FREQUENCY / 10:g} {NOISE_FREQUENCY * 10:g}", "setplot noise1",
-            "write noise.raw frequency inoise_spectrum"), ("noise.raw",))
+            *state_probe(), f"noise v(outp,outn) vin dec 10 {NOISE_FREQUENCY / 10:g} {NOISE_FREQUENCY * 10:g}",
+            "setplot noise1", "write noise.raw frequency inoise_spectrum"), ("noise.raw",))
+        notes.append(operating_state(folder, f"the operating point of noise, phase {phase}"))
         plot = raw(folder, "noise.raw")[0]
         density = abs(at_frequency(plot["frequency"].real, plot["inoise_spectrum"], NOISE_FREQUENCY))
         figures.setdefault("vn1k_nv", []).append(density * 1e9)
-    return figures, ["per-device contributions are not reported: ngspice gives none for the kit's OSDI models"]
+    return figures, notes + ["per-device contributions are not reported: ngspice gives none for the kit's OSDI models"]
 
 
 def loop(context):
@@ -317,14 +396,14 @@ def loop(context):
                           f"vxn fbn outn dc 0 {voltage.replace('0.5', str(0.5 * sign)) if voltage else ''}",
                           f"ixp 0 fbp dc 0 {current}",
                           f"ixn 0 fbn dc 0 {current.replace('0.5', str(0.5 * sign)) if current else ''}",
-                          settled(context, clock)]
+                          settled(context, clock), *hold()]
                 if mode == "differential":
                     vy, vx = "v(outp) - v(outn)", "v(fbp) - v(fbn)"
                     iy, ix = "i(vxp) - i(vxn)", "(0.5 - i(vxp)) - (-0.5 - i(vxn))"
                 else:
                     vy, vx = "v(outp) + v(outn)", "v(fbp) + v(fbn)"
                     iy, ix = "i(vxp) + i(vxn)", "(0.5 - i(vxp)) + (0.5 - i(vxn))"
-                body = ["ac dec 40 1 1e7"]
+                body = state_probe(feedback=True) + ["ac dec 40 1 1e7"]
                 if injection == "voltage":
                     body += [f"let ratio = -({vy}) / ({vx})"]
                 else:
@@ -334,6 +413,8 @@ def loop(context):
                     body += [f"let ratio = ({iy}) / ({ix})"]
                 body += ["write loop.raw frequency ratio"]
                 folder = run(context, f"loop_{mode}_{injection}_{phase}", lines + control(*body), ("loop.raw",))
+                notes.append(operating_state(folder, f"the operating point of the {mode} loop, {injection} injection, "
+                                                     f"phase {phase}", feedback=True))
                 plot = raw(folder, "loop.raw")[0]
                 ratios[injection] = plot["ratio"]
                 frequency = plot["frequency"].real
@@ -350,26 +431,6 @@ def loop(context):
     return figures, notes
 
 
-def designed_state(state):
-    """Fail unless the end of a start-up is the designed state: outputs and summing nodes at vcm.
-
-    `state` maps v(vcm), v(outp), v(outn), v(xdut.sp) and v(xdut.sn) to their values at the end. The
-    second DC state, with the outputs at ground, settles as quietly as the designed one.
-    """
-    try:
-        vcm, outp, outn, sump, sumn = (float(state[name]) for name in
-                                       ("v(vcm)", "v(outp)", "v(outn)", "v(xdut.sp)", "v(xdut.sn)"))
-    except (KeyError, TypeError, ValueError) as error:
-        raise BenchError(f"the start-up record gives no end state: {error}") from None
-    checks = (("output common mode against vcm", (outp + outn) / 2 - vcm),
-              ("differential output", outp - outn),
-              ("summing-node common mode against vcm", (sump + sumn) / 2 - vcm))
-    for what, value in checks:
-        if not abs(value) <= FINAL_TOLERANCE:
-            raise BenchError(f"the start-up ends outside the designed state: {what} is {value * 1e3:.1f} mV, "
-                             f"beyond {FINAL_TOLERANCE * 1e3:g} mV")
-
-
 def startup(context):
     """Time from the release of reset until both outputs stay within 1 mV of their final values."""
     lines = preamble(context, "gilt chopamp start-up from a dead supply") + supplies(context, ramp=True)
@@ -383,28 +444,50 @@ def startup(context):
         raise BenchError(f"the start-up record ends at {time[-1] * 1e6:.1f} us, short of {SETTLE * 1e6:g} us")
     release = RESET_END_US * 1e-6
     tail = time >= time[-1] - FINAL_WINDOW
-    final = {name: float(np.mean(plot[name].real[tail]))
-             for name in ("v(outp)", "v(outn)", "v(vcm)", "v(xdut.sp)", "v(xdut.sn)")}
-    designed_state(final)
+    final = {name: float(np.mean(plot[name].real[tail])) for name in STATE}
+    state = designed_state(final)
+    offset = reset_level(time, {name: plot[name].real for name in STATE}, release - RELEASE_EDGE)
     worst = 0.0
     for name in ("v(outp)", "v(outn)"):
         worst = max(worst, settle_time(time, plot[name].real, final[name], STARTUP_TOLERANCE, release))
-    return {"startup_us": worst * 1e6}, [f"completed with {settings}"]
+    return {"startup_us": worst * 1e6, "release_mv": offset * 1e3}, \
+        [state, f"summing nodes {offset * 1e3:+.2f} mV from vcm as reset is released", f"completed with {settings}"]
 
 
-def open_loop(context, clock=0):
+def reset_level(time, waves, at):
+    """Summing-node common mode against vcm at `at`, failing beyond RELEASE_TOLERANCE.
+
+    A reset that leaves the summing nodes short of vcm releases the pair off its bias, and the
+    pseudo-resistors take seconds to bring them back.
+    """
+    if not time[0] <= at <= time[-1]:
+        raise BenchError(f"the start-up record from {time[0] * 1e6:g} to {time[-1] * 1e6:g} us does not hold "
+                         f"{at * 1e6:g} us")
+    level = {name: float(np.interp(at, time, waves[name])) for name in ("v(vcm)", "v(xdut.sp)", "v(xdut.sn)")}
+    offset = (level["v(xdut.sp)"] + level["v(xdut.sn)"]) / 2 - level["v(vcm)"]
+    if not abs(offset) <= RELEASE_TOLERANCE:
+        raise BenchError(f"the summing nodes are {offset * 1e3:+.1f} mV from vcm as reset is released, beyond "
+                         f"{RELEASE_TOLERANCE * 1e3:g} mV")
+    return offset
+
+
+def open_loop(context, clock=0, notes=None):
     """Differential phase margin with the loop opened by an inductor and driven through a capacitor.
 
     This is the plain open-loop .ac that the double injection is compared with. The inductor keeps the DC
     loop closed, and it ignores the loading of the feedback pins on the outputs, which the injection keeps.
+    The state of its operating point is added to `notes` when given.
     """
     lines = preamble(context, "gilt chopamp open-loop ac") + supplies(context, clock=clock, feedback=False)
     lines += ["xdut vdd 0 inp inn outp outn fbp fbn ibias clk rst vcm chopamp",
               "lp outp fbp 1e12", "ln outn fbn 1e12", "vtp tp 0 dc 0 ac 0.5", "vtn tn 0 dc 0 ac -0.5",
-              "ctp tp fbp 1", "ctn tn fbn 1", settled(context, clock)]
+              "ctp tp fbp 1", "ctn tn fbn 1", settled(context, clock), *hold()]
     folder = run(context, "open_loop", lines + control(
-        "ac dec 40 1 1e7", "let ratio = -(v(outp) - v(outn)) / (v(fbp) - v(fbn))",
+        *state_probe(feedback=True), "ac dec 40 1 1e7", "let ratio = -(v(outp) - v(outn)) / (v(fbp) - v(fbn))",
         "write loop.raw frequency ratio"), ("loop.raw",))
+    state = operating_state(folder, "the operating point of the open loop", feedback=True)
+    if notes is not None:
+        notes.append(state)
     plot = raw(folder, "loop.raw")[0]
     return crossover(plot["frequency"].real, plot["ratio"])
 
@@ -426,7 +509,7 @@ def chopped(context, source, name, length, step=1e-6, reset=True):
     """
     half = 0.5 / CHOP
     lines = preamble(context, f"gilt chopamp chopped transient, {name}") + \
-        supplies(context, inputs=False) + source + [settled(context, 0)]
+        supplies(context, inputs=False) + source + [settled(context, 0), *hold()]
     replaced = ("vclk", "vrst") if reset else ("vclk",)
     lines = [line for line in lines if not line.startswith(replaced)]
     lines += [f"vclk clk 0 pulse(0 {context.vdd} 0 {CHOP_EDGE:g} {CHOP_EDGE:g} {half - CHOP_EDGE:g} {2 * half:g})"]
@@ -439,17 +522,22 @@ def chopped(context, source, name, length, step=1e-6, reset=True):
     return plot["time"].real, plot["v(outp)"].real - plot["v(outn)"].real, settings
 
 
-def static_gain(context):
+def static_gain(context, notes=None):
     """Peak closed-loop gain of the point without mismatch, chopper static in phase A, as the gain row takes it.
 
     Mismatch spreads the gain by 0.03 dB at 27 C and 0.64 dB at 100 C, but with it the operating
     point of five of 40 samples at tt, 0 C lands in a second DC state with a gain of -23 dB, even
-    when seeded from the sample's own chopped state.
+    when seeded from the sample's own chopped state. The state of its operating point is added to `notes`
+    when given.
     """
     lines = preamble(nominal(context, "static_gain_header.spice"), "gilt chopamp static gain") + \
         supplies(context, inputs=False) + differential_input(context, 0)
     folder = run(context, "static_gain", lines + control(
-        "ac dec 20 1 100k", "let gain = v(outp) - v(outn)", "write gain.raw frequency gain"), ("gain.raw",))
+        *state_probe(), "ac dec 20 1 100k", "let gain = v(outp) - v(outn)", "write gain.raw frequency gain"),
+        ("gain.raw",))
+    state = operating_state(folder, "the operating point of the static gain")
+    if notes is not None:
+        notes.append(state)
     return float(np.max(np.abs(raw(folder, "gain.raw")[0]["gain"])))
 
 
@@ -460,11 +548,12 @@ def chop(context, reset=True, dc=0.0):
     """
     periods = CHOP_SETTLE + 2 * CHOP_AVERAGE
     source = [f"vinp inp 0 {INPUT_LEVEL + dc / 2:.9g}", f"vinn inn 0 {INPUT_LEVEL - dc / 2:.9g}"]
+    state = []
+    gain = static_gain(context, state)
     time, output, settings = chopped(context, source, "chop", periods / CHOP, reset=reset)
-    gain = static_gain(context)
     average = whole_periods(CHOP_SETTLE / CHOP, CHOP_AVERAGE, CHOP)
     later = whole_periods((CHOP_SETTLE + CHOP_AVERAGE) / CHOP, CHOP_AVERAGE, CHOP)
-    notes = [f"static gain {20 * math.log10(gain):.3f} dB", f"completed with {settings}"]
+    notes = [f"static gain {20 * math.log10(gain):.3f} dB", *state, f"completed with {settings}"]
     if dc:
         notes.insert(0, f"differential input {dc * 1e6:g} uV")
     return {"offset_uv": window_average(time, output, *average) / gain * 1e6,
@@ -475,13 +564,15 @@ def chop(context, reset=True, dc=0.0):
 def chop_gain(context):
     """Gain of a 500 Hz sine through the chopped amplifier, against the static gain."""
     length = CHOP_SETTLE / CHOP + 2 / SINE
+    state = []
+    gain = static_gain(context, state)
     source = [f"vinp inp 0 dc {INPUT_LEVEL} sin({INPUT_LEVEL} {SINE_AMPLITUDE / 2:g} {SINE:g})",
               f"vinn inn 0 dc {INPUT_LEVEL} sin({INPUT_LEVEL} {-SINE_AMPLITUDE / 2:g} {SINE:g})"]
     time, output, settings = chopped(context, source, "chop_sine", length, SINE_STEP)
     start = CHOP_SETTLE / CHOP
     amplitude = sine_amplitude(time, output, SINE, start, start + 1 / SINE)
     return {"gain_chop_db": 20 * math.log10(amplitude / SINE_AMPLITUDE),
-            "gain_db": 20 * math.log10(static_gain(context))}, [f"completed with {settings}"]
+            "gain_db": 20 * math.log10(gain)}, [*state, f"completed with {settings}"]
 
 
 def chop_phase_a(context):

@@ -4,9 +4,12 @@ The benches of `chopamp` are Python drivers in `gilt.bench` that signoff runs as
 and temperature, with the netlist and model header it hands them. Each one settles the amplifier from a
 power-up with a reset pulse (5 ms of transient) and starts its DC solution from that state with
 `.nodeset`, because the amplifier also has a DC state with both outputs at ground (design review R16).
-Every bench prints `name = value` lines. A bench that cannot make a figure (an ngspice error, a sweep
-without an upper or a lower −3 dB point, a loop gain without a crossover, a start-up that does not end in
-the designed state) exits with 1, and signoff counts the run as giving no value.
+The `.nodeset` only guides the solver, so every DC solution is judged afterwards (see Designed state).
+Every bench prints `name = value` lines, and as comments the state of each DC solution it used. A bench
+that cannot make a figure (an ngspice error, a DC solution outside the designed state or taken from
+ngspice's transient fallback, a sweep without an upper or a lower −3 dB point, a loop gain without a
+crossover, a start-up that does not end in the designed state) exits with 1, and signoff counts the run as
+giving no value.
 
 | bench | analysis | figures |
 |---|---|---|
@@ -16,6 +19,42 @@ the designed state) exits with 1, and signoff counts the run as giving no value.
 | loop | Middlebrook double injection at `fbp` and `fbn`, both phases | `pm_deg`, `ugf_hz`, `cm_pm_deg` |
 | startup | transient from a dead supply with reset | `startup_us` after the release of reset, to 1 mV |
 | chop | `.ac` for the peak static gain, then a 3 ms transient at 10 kHz from reset, inputs shorted or at a DC input | `offset_uv`, `settle_uv`, `ripple_mvpp` |
+
+## Designed state
+
+Every analysis that rests on a DC operating point solves `.op` first, in the same control block, and
+prints `v(vcm)`, the outputs and the summing nodes (`v(xdut.sp)`, `v(xdut.sn)`). The loop decks and the
+open-loop `.ac` print the feedback pins `fbp` and `fbn` as well. This covers the op bench, the gain and
+input-impedance decks of both phases, the noise decks, all eight loop decks, the open-loop `.ac` and the
+static gain of the chop bench. ngspice solves the same point again for `.ac` and `.noise` from the same
+`.nodeset`. At tt, 27 °C the `.ac` and `.noise` results of the first design were bit for bit the same
+with and without the preceding `.op`, and so was the `.ac` in the second state. The bench fails unless
+the point is the designed state, and its message names the quantity and its value.
+
+| quantity | limit |
+|---|---|
+| output common mode against `vcm` | ±40 mV |
+| differential output | ±40 mV |
+| summing-node common mode against `vcm` | ±40 mV |
+| summing-node difference | ±40 mV |
+| feedback-pin common mode against `vcm` (loop decks) | ±40 mV |
+| feedback-pin difference (loop decks) | ±40 mV |
+
+The 40 mV is the node limit of ampcheck. The start-up bench applies the same limits to the mean of the
+last 0.5 ms of its transient. In the second state of the first design at tt, 27 °C (reached from a
+`.nodeset` with the outputs, summing nodes and first-stage outputs at ground) the output common mode lay
+365.7 mV below `vcm` and the `.ac` gave a peak gain of −18 dB, which the benches used to print as figures.
+
+When Newton iteration, gmin stepping and source stepping all fail, ngspice 45 runs a short transient
+instead ("Note: Transient op started", "Note: Transient op finished successfully") and goes on from its
+last point without an error, although that point is no DC solution. A log that shows this fallback or a
+failed `.op` ("The operating point could not be simulated successfully", "op simulation(s) aborted", "DC
+solution failed", "Timestep too small") fails the bench, even when the printed values lie inside the
+limits. A point that needed gmin or source stepping is a DC solution, and the printed state names the
+stepping.
+
+The limits are taken against `vcm`, so a point with `vcm` collapsed to ground together with the outputs
+and summing nodes would pass. No such state has been seen, and the case is kept as a listed miss.
 
 ## Operating point and sweeps
 
@@ -42,9 +81,8 @@ contributors. The hand calculation below does.
 
 The start-up bench runs the same 5 ms deck as the settling transient, with the same ladder when it stops
 on a time step. It takes the mean of the last 0.5 ms as the final state and fails unless that is the
-designed state: the output common mode and the summing-node common mode within 40 mV of `vcm`, and the
-differential output within 40 mV of zero. The second DC state settles as quietly as the designed one, so
-a settling time alone does not tell them apart. `startup_us` is then the time after the release of reset
+designed state (see Designed state). The second DC state settles as quietly as the designed one, so a
+settling time alone does not tell them apart. `startup_us` is then the time after the release of reset
 from which both outputs stay within 1 mV of their final values. A record that ends before the release of
 reset fails. At ff, 100 °C the bench fails this way, with the output common mode 397 mV off `vcm`
 (the runaway of design review R19).
