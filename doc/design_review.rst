@@ -10,7 +10,10 @@ and R29 were found while building the chop bench. Rows R30 to R41 come from a li
 benches and checks against the project's rules, with probes on the netlist; the sign error of R35 and the
 period count of R40 were found while writing the tests for them. Rows R42 to R47 come from a check of the
 lookup tables and the sizer at 80 random bias points off the grid against single-device ngspice runs, and
-the widest-first choice of R45 was found while writing the test of its warning. A row whose part is not built yet names
+the widest-first choice of R45 was found while writing the test of its warning. Rows R48 to R54 are the
+findings on the first design that led to the second, measured with decks kept outside the project and
+restated here with the second design's fix. Rows R55 to R62 were found while sizing the second design and
+taking it through the benches at all 15 points. A row whose part is not built yet names
 the stage that will cover it, and its rule is kept in the row until then.
 
 .. list-table::
@@ -443,3 +446,119 @@ the stage that will cover it, and its rule is kept in the row until then.
      - fixed: 8 random points off the grid for every device, corner and temperature (seed 1211, VDS from
        50 mV, 1 nA or more), gds at every point, a missing list fails and a stale listed row fails.
      - ``tests/test_lutcheck.py``; ``make lutcheck``: 2520 comparisons, 19 listed misses
+   * - R48
+     - The thin-oxide pair draws 1.2 to 12.9 pA of gate current a side at its bias (tt 4.1 pA at 27 °C, ff
+       12.9 pA), while ``make study`` reported 0.15 to 0.45 pA, because it measured the device away from
+       its real gate and drain levels. The study chose the thin pair on that figure.
+     - high
+     - fixed: the second design has a thick-oxide pair (``sg13_hv_nmos``), and the study measures every
+       current on the summing node with each device at its real bias, drain included, thin and thick side
+       by side at all 15 points.
+     - ``tests/test_study.py`` (the thin pair's gate current at tt, 27 °C within 10 % of 4.12 pA);
+       ``make study``
+   * - R49
+     - A diode-like element that carries the thin pair's current has at most n·UT/I of resistance, so the
+       static high-pass corner is 42 to 356 Hz at best, and a linear element within 50 mV fails at 11 of
+       15 points.
+     - high
+     - fixed: with the thick pair the pseudo-resistor rests near VDS = 0; the study finds its drop at 0.1
+       to 12.5 mV and its corner at 0.01 to 55 Hz.
+     - ``make study``; ``ac.fhp_hz`` at 15 points
+   * - R50
+     - The summing-node current adds 40 nV/rtHz at tt, 27 °C that the budget left out (77.8 nV/rtHz from
+       ``.noise`` against 66.7 from the budget).
+     - high
+     - fixed: the budget carries the shot noise of the pair's gate current and the thermal noise of the
+       pseudo-resistors at rest, scaled from a characterised 1 um stack by W/L.
+     - ``tests/test_amp.py`` (the budget against ``.noise`` within 10 % at tt, 27 °C and at ss, 100 °C,
+       the budget's worst point)
+   * - R51
+     - With the thick pair ``vcm`` rises to 0.6 to 0.8 V, where the first design's PMOS sensing pairs have
+       no room.
+     - high
+     - fixed: NMOS sensing pairs on a shared tail, their reference current folded by a PMOS mirror onto the
+       tail's CMFB part.
+     - ``loop.cm_pm_deg`` and the designed-state check of every bench at 15 points
+   * - R52
+     - The first stage's output window at 100 °C is 204 to 210 mV wide against a second-stage VSG spread of
+       98 to 118 mV, so a 1 um by 40 um second stage misses the 50 mV margin by about 4 mV at ff.
+     - medium
+     - open: the table budget gives the PMOS cascode 9.8 mV at ff, 100 °C with a 1 um by 40 um second
+       stage. A 1 um by 60 um one holds ``o1`` within 20 mV over temperature but moves the worst margin to
+       the NMOS cascode at ss, 100 °C (31 mV) and cost common-mode phase margin, so 1 um by 40 um was kept.
+     - ``op.margin_mv`` and the headroom goal at 15 points (listed in ``signoff/pending``)
+   * - R53
+     - NMOS-only reset switches pass 0.8 to 0.9 V with 0.9 Mohm to 1.1 Gohm at ss, 0 °C and leave the
+       summing nodes 86 mV short of ``vcm`` after 1 ms.
+     - medium
+     - fixed: transmission gates with the PMOS well on ``vcm``; on the summing nodes thick oxide (26 to
+       72 kohm closed).
+     - the start-up bench's ``release_mv`` (summing nodes within 5 mV of ``vcm`` as reset is released)
+   * - R54
+     - With a 900 nA tail the thick pair's first stage alone gives 97 to 100 nV/rtHz at ss, 100 °C; the
+       8-finger pair of 10 um by 10 um with a 990 nA tail gave 94.3 nV/rtHz there.
+     - high
+     - fixed: a 990 nA tail, PMOS sources at VSDsat of about 0.26 V, and a pair of 20 fingers of 10 um by
+       4 um (gm/ID 22.2 at ss, 100 °C); the budget gives 84.8 nV/rtHz at ss, 100 °C.
+     - ``noise.vn1k_nv`` at 15 points
+   * - R55
+     - A thin-oxide reset gate on the summing node tunnels 5 to 580 fA into it with its gates off, which
+       the pseudo-resistor, at 1e13 ohm or more when cold, turns into a summing node 53 mV above ``vcm``
+       at tt, 27 °C and 154 mV at sf, 0 °C.
+     - high
+     - fixed: the summing-node reset gates are thick oxide; the node current is then the NMOS drain
+       junction, 0.1 to 6 fA.
+     - ``make study``; ``op.vsum_mv``
+   * - R56
+     - The replica's 45 nA charges ``vcm`` with both summing nodes on it (about 33 pF) and reaches 0.8 V only
+       after about 600 us at ss, 0 °C, so a 300 us reset leaves the summing nodes at 0.5 V and the amplifier
+       settles in the second DC state.
+     - high
+     - worked round: the benches hold ``rst`` for 1 ms, which the tag's power-up reset must match. A
+       faster ``vcm`` in reset is open.
+     - the start-up bench (``release_mv``) at 15 points
+   * - R57
+     - From the settled state ``.op`` failed at 7 of 15 points, because the pseudo-resistors leave the
+       summing nodes and their middle nodes with 1e-14 S or less when cold; gmin and source stepping failed
+       and the transient fallback ended in the second DC state.
+     - high
+     - fixed in the benches: noiseless 10 Gohm with a 1e15 H choke from each of these nodes to ``vcm``,
+       which holds the DC level that reset gives and is open above 2 uHz. The benches fail on a transient
+       fallback.
+     - every bench's designed-state check, ``tests/test_bench.py``
+   * - R58
+     - With the CMFB steering 8 units of the tail through a 1:16 mirror, the common-mode loop crossed over
+       at 24 to 42 kHz, near the second stage's pole, with −15° of phase margin at sf, 100 °C; at ss, 0 °C the
+       common mode oscillated after reset. The PMOS sources lose up to 10 % to gate leakage at ff, 100 °C,
+       which ran the CMFB out of range there.
+     - high
+     - fixed: a 1:6 mirror of 1 um by 10 um devices and the PMOS reference at two units. The common-mode
+       margin stays under the 45° goal at ff (see ``signoff/pending``).
+     - ``loop.cm_pm_deg`` at 15 points
+   * - R59
+     - Feeding the PMOS reference only from the sparse follower leaves the bias with a state without
+       current, which it left only after 800 us at ss, 0 °C.
+     - medium
+     - fixed: ``MB1`` from ``ibias`` carries one unit of the reference.
+     - the start-up bench at 15 points
+   * - R60
+     - A pseudo-resistor half of 30 um written as one device lies outside the thin-oxide model's 0.13 to
+       10 um.
+     - medium
+     - fixed: the netlist writes every device longer than 10 um as 10 um segments.
+     - ``tests/test_netlist.py``
+   * - R61
+     - The kit's ``sg13_hv_nmos`` has no gate tunnelling (its tunnelling parameters are zero), so the thick
+       pair's gate current is not modelled, and the figure of 0.15 to 7 fA in the plan cannot be checked.
+     - low
+     - noted: the study finds the node current in the reset NMOS's drain junction (0.1 to 6 fA, out of the
+       node), and the budget takes the pair's gate current from the tables, which hold zero.
+     - ``tests/test_lut.py`` (the hv gate current against a direct ``.op``)
+   * - R62
+     - The op, ac, noise and loop benches printed figures of the second DC state or of ngspice's transient
+       fallback, which they did not tell from the designed state.
+     - high
+     - fixed: every analysis prints the state it used and fails outside the designed state (outputs, summing
+       nodes and feedback pins within 40 mV of ``vcm``) or on a failed ``.op``.
+     - ``tests/test_bench.py``
+

@@ -58,15 +58,21 @@ def test_record_with_a_wrong_field_fails(tmp_path):
 
 
 # BUDGETS AGAINST SIMULATION (needs make lut and make netlist)
-@pytest.mark.xfail(strict=True, reason="listed miss: .noise at 1 kHz gives 78 nV/rtHz at tt, 27 C against 67 from "
-                   "the budget, which counts the summing-node current as 2qI of a table gate current; the hand "
-                   "calculation from the operating point (gilt.amp.noisecalc) finds 17 nV/rtHz from the pair's gate "
-                   "current and 36 from the pseudo-resistor, whose noise is 4.55 times 2qI")
-def test_noise_budget_against_noise_run(tmp_path):
+@pytest.mark.parametrize("corner, temp", [("tt", 27), ("ss", 100)])
+def test_noise_budget_against_noise_run(tmp_path, corner, temp):
+    # ss, 100 C is the budget's worst point
     design = design_from_record()
-    simulated = input_noise("tt", 27, NETLIST, design, tmp_path)["vn"] * 1e9
-    planned = evaluate(design, Point("tt", 27))["noise_nv"]
+    simulated = input_noise(corner, temp, NETLIST, design, tmp_path)["vn"] * 1e9
+    planned = evaluate(design, Point(corner, temp))["noise_nv"]
     assert planned == pytest.approx(simulated, rel=NOISE_LIMIT)
+
+
+def test_budget_worst_noise_point_is_a_hot_one():
+    design = design_from_record()
+    results = [evaluate(design, Point(corner, temp)) for corner in ("tt", "ss", "ff", "sf", "fs")
+               for temp in (0, 27, 100)]
+    hottest = worst(results, "noise_nv", highest=True)
+    assert (hottest["corner"], hottest["temp"]) == ("ss", 100)
 
 
 def headroom(corner, temp, out):
@@ -82,8 +88,6 @@ def test_headroom_against_settled_circuit_at_tt(tmp_path):
         assert planned == pytest.approx(simulated, abs=HEADROOM_LIMIT), name
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at ff, 100 C the amplifier settles into a differential "
-                   "runaway after reset, so the pair and the cascodes leave saturation")
 def test_headroom_against_settled_circuit_at_ff_hot(tmp_path):
     for name, (planned, simulated) in headroom("ff", 100, tmp_path).items():
         assert planned == pytest.approx(simulated, abs=HEADROOM_LIMIT), name

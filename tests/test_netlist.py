@@ -49,3 +49,31 @@ def test_unknown_device_in_record_fails():
     record = sizing.load(CASES / "nokit.sizes.json")
     with pytest.raises(LayoutError, match="unknown device 'nokit'"):
         inpair(record["inpair"])
+
+
+# DEVICES LONGER THAN ONE SEGMENT
+@pytest.mark.parametrize("length, count", [(10.0, 1), (20.0, 2), (30.0, 3), (60.0, 6)])
+def test_long_devices_are_written_as_segments_of_at_most_10_um(length, count):
+    from gilt.amp.design import Device
+    from gilt.netlist.chopamp import mos_lines
+    lines = mos_lines(Device("MX", "sg13_lv_pmos", "d", "g", "s", "b", 0.15, 1, length))
+    assert len(lines) == count
+    assert all("l=10u" in line for line in lines) if count > 1 else f"l={length:g}u" in lines[0]
+    fields = [line.split() for line in lines]
+    assert fields[0][3] == "s" and fields[-1][1] == "d"
+    assert all(fields[index][1] == fields[index + 1][3] for index in range(count - 1))
+
+
+def test_a_length_that_is_no_whole_number_of_segments_fails():
+    from gilt.amp.design import Device
+    from gilt.netlist.chopamp import mos_lines
+    with pytest.raises(ValueError, match="whole number"):
+        mos_lines(Device("MX", "sg13_lv_pmos", "d", "g", "s", "b", 0.15, 1, 25.0))
+
+
+def test_no_segment_of_the_design_is_longer_than_10_um():
+    from gilt.amp.design import build
+    from gilt.netlist.chopamp import mos_lines
+    lengths = [float(field[2:-1]) for device in build().devices for line in mos_lines(device)
+               for field in line.split() if field.startswith("l=")]
+    assert max(lengths) <= 10.0

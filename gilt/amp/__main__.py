@@ -23,7 +23,8 @@ def points():
 def record(design):
     data = {"generated_by": GENERATOR}
     data["currents"] = {"unit_na": amp.UNIT * 1e9, "tail_units": amp.TAIL_UNITS, "stage2_units": amp.STAGE2_UNITS,
-                        "cmfb_units": amp.CMFB_UNITS, "cmfb_tail_units": amp.CMFB_TAIL_UNITS}
+                        "cmfb_units": amp.CMFB_UNITS, "cmfb_tail_units": amp.CMFB_TAIL_UNITS,
+                        "cmfb_mirror_ratio": amp.CMFB_MIRROR_RATIO}
     data["devices"] = [asdict(device) for device in design.devices]
     data["capacitors"] = [dict(asdict(capacitor), value_ff=round(capacitor.value * 1e15, 2))
                           for capacitor in design.capacitors]

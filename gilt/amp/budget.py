@@ -13,6 +13,9 @@ MARGIN = 0.05             # every device keeps VDSsat plus this
 FREQUENCY = 1e3           # noise budget point
 CHOP = 10e3
 NMOS_AVT = 3.9e-3         # V um, kit mismatch of sg13_lv_nmos threshold (one sigma)
+PMOS_NOISE_FACTOR = 1.85  # the kit's PMOS channel noise against 2qI in weak inversion
+INPUT_LEVEL = 0.35        # V, DC level of the inputs at the input chopper
+ELEMENT_REFERENCE = 40.0  # um, the characterised stack from which the pseudo-resistor is scaled
 
 
 class BudgetError(RuntimeError):
@@ -83,10 +86,10 @@ def evaluate(design, point, load_pf=1.0):
 
     # BIAS NETWORK
     reference = diode(d("MB0"), point, amp.IBIAS)
-    replica_current = amp.REPLICA_UNITS * amp.UNIT
     dense = diode(d("MA"), point, d("MA").current)["vgs"]
-    vrs = settle(lambda v: clamp(dense - finger(d("MBV"), point, vdd - v, v, current=amp.UNIT)["vgs"]), 0.2,
-                 "the tail level")
+    vbp = vdd - diode(d("MPB"), point, d("MPB").current)["vgs"]
+    vrs = settle(lambda v: clamp(dense - finger(d("MBV"), point, clamp(vbp - v, grid.VDS_MIN), v,
+                                                current=d("MBV").current)["vgs"]), 0.2, "the tail level")
     vcm = vrs + diode(d("MRP"), point, amp.UNIT, vsb=vrs)["vgs"]
     vnc = vrs + diode(d("MNCD"), point, amp.UNIT, vsb=vrs)["vgs"]
     vbpc = vdd - diode(d("MPD"), point, amp.UNIT)["vgs"]
@@ -99,30 +102,19 @@ def evaluate(design, point, load_pf=1.0):
     o1 = vdd - row2["vgs"]
 
     # SUMMING NODE AND PAIR
+    # The thick-oxide pair draws femtoamperes, so the summing nodes sit at the feedback level, vcm
     pair = d("M1p")
-    leakage = {}
+    vsum = vcm
 
     def tail_of(v_tail):
-        vsum = vcm - leakage.get("drop", 0.0)
         row = finger(pair, point, clamp(vnc - 0.15 - v_tail, 0.05), clamp(v_tail, 0.0, 1.0), current=side)
         return clamp(vsum - row["vgs"], 0.0, 1.0)
 
-    # The pseudo-resistor's saturation current is its W/L over the bias diode's, times the replica's
-    # leakage, which scales with gate area
-    pseudo, bias_diode, replica = d("MRAp"), d("MRDp"), d("MLRp")
-    ratio = (pseudo.width / pseudo.length) / (bias_diode.width / bias_diode.length) * \
-        (replica.width * replica.length) / (pair.width * pair.length)
-    out["pseudo_ratio"] = ratio
-    for _ in range(3):
-        v_tail = settle(tail_of, 0.2, "the tail node")
-        gate_current = finger(pair, point, 0.25, v_tail, current=side)["ig"]
-        saturation = ratio * gate_current
-        leakage["drop"] = ut * math.log(1 / (1 - gate_current / saturation))
-    vsum = vcm - leakage["drop"]
-
+    v_tail = settle(tail_of, 0.2, "the tail node")
     cascode = d("MNCp")
     v_d1 = settle(lambda v: clamp(vnc - finger(cascode, point, clamp(o1 - v, 0.05), clamp(v, 0, 1.0),
                                                 current=side)["vgs"]), 0.4, "the pair drain")
+    gate_current = finger(pair, point, v_d1 - v_tail, v_tail, current=side)["ig"] * pair.fingers
     pcascode = d("MPCp")
     q = settle(lambda v: clamp(vbpc + finger(pcascode, point, clamp(v - o1, 0.05), clamp(vdd - v, 0, 1.0),
                                               current=side)["vgs"]), 0.9, "the PMOS cascode source")
@@ -137,14 +129,15 @@ def evaluate(design, point, load_pf=1.0):
         "M2p": row2,
         "MLp": finger(d("MLp"), point, vcm, 0.0, current=stage2_current),
     }
-    v_ct = settle(lambda v: clamp(vcm + finger(d("MCR1"), point, v, vdd - v, current=d("MCR1").current)["vgs"]),
-                  0.9, "the CMFB tail node")
-    rows["MCT1"] = finger(d("MCT1"), point, vdd - v_ct, 0.0, current=d("MCT1").current)
+    # The CMFB's NMOS pairs share one tail node under vcm
+    v_ct = settle(lambda v: clamp(vcm - finger(d("MCR1"), point, 0.3, v, current=d("MCR1").current)["vgs"]),
+                  0.4, "the CMFB tail node")
+    rows["MCT"] = finger(d("MCT"), point, v_ct, 0.0, current=d("MCT").current)
 
     out["bias"] = {
         "MT": (v_tail, 0.0), "MTX": (v_tail, 0.0), "M1p": (v_d1 - v_tail, v_tail), "MNCp": (o1 - v_d1, v_d1),
         "MPCp": (q - o1, vdd - q), "MPFp": (vdd - q, 0.0), "M2p": (vdd - vcm, 0.0), "MLp": (vcm, 0.0),
-        "MCT1": (vdd - v_ct, 0.0)}
+        "MCT": (v_ct, 0.0)}
 
     # HEADROOM
     margins = {
@@ -156,7 +149,7 @@ def evaluate(design, point, load_pf=1.0):
         "MPFp": (vdd - q) - rows["MPFp"]["vdss"],
         "M2p": (vdd - vcm) - row2["vdss"],
         "MLp": vcm - rows["MLp"]["vdss"],
-        "MCT1": (vdd - v_ct) - rows["MCT1"]["vdss"],
+        "MCT": v_ct - rows["MCT"]["vdss"],
     }
     out["margin_mv"] = 1e3 * min(margins.values())
     out.update(vtail=v_tail, vsum=vsum, vd1=v_d1, o1=o1, q=q, vct=v_ct,
@@ -180,18 +173,27 @@ def evaluate(design, point, load_pf=1.0):
         "PMOS cascodes": 2 * density("MPCp", pcascode.fingers) * (
             (rows["MPFp"]["gds"] * d("MPFp").fingers) / (rows["MPCp"]["gm"] * pcascode.fingers)) ** 2,
     }
-    switch = lookup("sg13_lv_nmos", point.corner, point.temp, 1.0, 0.13, 0.0, clamp(vcm, 0, 1.0),
-                    vgs=vdd - vcm, directory=LUT_DIR)
-    switch_p = lookup("sg13_lv_pmos", point.corner, point.temp, 2.0, 0.13, 0.0, clamp(vdd - vcm, 0, 1.0),
-                      vgs=vcm, directory=LUT_DIR)
+    level = INPUT_LEVEL
+    switch = lookup("sg13_lv_nmos", point.corner, point.temp, 1.0, 0.13, 0.0, clamp(level, 0, 1.0),
+                    vgs=vdd - level, directory=LUT_DIR)
+    switch_p = lookup("sg13_lv_pmos", point.corner, point.temp, 2.0, 0.13, 0.0, clamp(vdd - level, 0, 1.0),
+                      vgs=level, directory=LUT_DIR)
     switch_resistance = 1 / (switch["gds"] + switch_p["gds"])
     terms["input chopper"] = 2 * 4 * kt * switch_resistance
     cin = capacitance(design, "CINp")
     cfb = capacitance(design, "CFBp")
     cpair = rows["M1p"]["cgg"] * pair.fingers
-    # Gate leakage and the pseudo-resistor each give shot noise 2qI at the summing node
-    terms["gate and pseudo-resistor shot"] = 2 * (2 * 2 * CHARGE * gate_current) / (
+    # The pair's gate current gives shot noise 2qI at the summing node, and the pseudo-resistor that
+    # carries it PMOS_NOISE_FACTOR times that
+    terms["summing-node current"] = 2 * (1 + PMOS_NOISE_FACTOR) * 2 * CHARGE * abs(gate_current) / (
         2 * math.pi * FREQUENCY * cin) ** 2
+    # With no current to carry the pseudo-resistor rests at VDS = 0 and gives 4kTg. Its 0.15 um width is not
+    # characterised, so g is scaled by W/L from a 1 um finger of the 40 um stack, the nearest on the grid
+    pseudo = d("MRAp")
+    rest = lookup(pseudo.model, point.corner, point.temp, 1.0, ELEMENT_REFERENCE, 0.0, 0.0, vgs=0.0,
+                  directory=LUT_DIR)
+    element = rest["gds"] * (pseudo.width / 1.0) * (ELEMENT_REFERENCE / pseudo.length) / 2
+    terms["pseudo-resistors"] = 2 * 4 * kt * element / (2 * math.pi * FREQUENCY * cin) ** 2
     # The second stage's noise is divided by the first stage's gain, well over 1000, so it is left out
     noise_gain = (cin + cfb + cpair) / cin
     total = math.sqrt(sum(terms.values())) * noise_gain
@@ -209,9 +211,8 @@ def evaluate(design, point, load_pf=1.0):
                offset_3sigma_mv=1e3 * offset_3sigma, ripple_mvpp=1e3 * math.pi * gbw * offset_3sigma / CHOP)
 
     # SUMMING NODE
-    out.update(leakage_pa=1e12 * gate_current, vsum_mv=-1e3 * leakage["drop"],
-               fhp_hz=gate_current / (2 * math.pi * cfb * ut * (saturation / (saturation - gate_current) - 1)),
-               switch_kohm=1e-3 * switch_resistance)
+    out.update(leakage_pa=1e12 * abs(gate_current), vsum_mv=1e3 * (vsum - vcm), switch_kohm=1e-3 * switch_resistance,
+               element_ps=1e12 * element, fhp_hz=element / (2 * math.pi * cfb))
 
     # CURRENTS
     # Every branch is counted where it leaves vdd; the bias input is added as the row asks

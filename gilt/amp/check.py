@@ -22,6 +22,8 @@ NODES = {"vcm": "v(vcm)", "vtail": "v(xdut.tail)", "vd1": "v(xdut.dp)", "o1": "v
 NODE_TOLERANCE = 0.04      # V, node against the table budget
 MISSES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "ampcheck_misses.csv"
 SETTLE = 5e-3              # s of transient after reset before the state is taken
+# F from every node to ground, tried in order while the settling run stops on a time step, as the benches do
+SHUNTS = (0.0, 1e-15, 1e-14, 1e-13)
 HOLD = 1e10                # ohm, noiseless, from each node of HELD to vcm
 CHOKE = 1e15               # H, in series with HOLD
 HELD = ("sp", "sn", "prp", "prn")
@@ -48,16 +50,29 @@ def sources(ramp):
                      "xdut vdd 0 inp inn outp outn outp outn ibias clk rst vcm chopamp"]
 
 
-def settle_deck(corner, temp, netlist, design=None):
+def settle_deck(corner, temp, netlist, design=None, cshunt=0.0):
     lines = [f"* gilt chopamp settling from reset at {corner}, {temp} C"] + header(corner, temp, netlist)
     lines += sources(ramp=True)
-    lines += [".options method=gear gmin=1e-15", ".control", "set num_threads=1", "set filetype=binary", "save all"]
+    shunt = f" cshunt={cshunt:g}" if cshunt else ""
+    lines += [f".options method=gear gmin=1e-15{shunt}", ".control", "set num_threads=1", "set filetype=binary",
+              "save all"]
     if design is not None:
         for device, instance in instances(design):
             model = "n" + device.model
             lines.append(f"save @n.{instance}.{model}[vds] @n.{instance}.{model}[vdss] @n.{instance}.{model}[ids]")
     lines += [f"tran 1u {SETTLE:g} uic", "write settle.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def settle(folder, corner, temp, netlist, design=None):
+    """The settling run in folder/settle, again with the next of SHUNTS while it stops on a time step."""
+    for index, cshunt in enumerate(SHUNTS):
+        try:
+            return spice.run(spice.Job(Path(folder) / "settle", settle_deck(corner, temp, Path(netlist).resolve(), design,
+                                                                           cshunt), ("settle.raw",), "settle.sp"))
+        except spice.SpiceError as error:
+            if not (spice.stopped(error) and index < len(SHUNTS) - 1):
+                raise
 
 
 def last_values(raw):
@@ -137,8 +152,7 @@ def noise_deck(corner, temp, netlist, nodes, frequency):
 def input_noise(corner, temp, netlist, design, out, frequency=1e3):
     """Input-referred density from .noise at the operating point solved from the settled state."""
     folder = Path(out) / f"noise_{corner}_{temp}"
-    spice.run(spice.Job(folder / "settle", settle_deck(corner, temp, Path(netlist).resolve()), ("settle.raw",),
-                        "settle.sp"))
+    settle(folder, corner, temp, netlist)
     nodes = nodeset(folder / "settle" / "settle.raw")
     spice.run(spice.Job(folder / "noise", noise_deck(corner, temp, Path(netlist).resolve(), nodes, frequency),
                         (), "noise.sp"))
@@ -191,8 +205,7 @@ def supply_ua(solved):
 def run_point(corner, temp, netlist, design, out):
     """The state settled from reset, and the .op solved from it."""
     folder = Path(out) / f"{corner}_{temp}"
-    spice.run(spice.Job(folder / "settle", settle_deck(corner, temp, Path(netlist).resolve(), design),
-                        ("settle.raw",), "settle.sp"))
+    settle(folder, corner, temp, netlist, design)
     settled = last_values(folder / "settle" / "settle.raw")
     nodes = nodeset(folder / "settle" / "settle.raw")
     spice.run(spice.Job(folder / "op", op_deck(corner, temp, Path(netlist).resolve(), nodes, design), (), "op.sp"))

@@ -11,36 +11,41 @@ UNIT = IBIAS                  # every mirror branch is a whole number of referen
 NOMINAL = ("tt", 27)
 
 # CURRENT PLAN (reference units of 45 nA)
-TAIL_UNITS = 18               # 810 nA, 405 nA a side
+TAIL_UNITS = 22               # 990 nA, 495 nA a side
 STAGE2_UNITS = 1              # 45 nA a side
-CMFB_UNITS = 1                # 45 nA in each of the two sensing pairs
-CMFB_TAIL_UNITS = 4           # the CMFB steers 180 nA of the tail, between none and twice that
-REPLICA_UNITS = 4             # vcm replica, NMOS cascode bias, tail-level follower and its diode
+CMFB_UNITS = 1                # one tail shared by both sensing pairs
+CMFB_TAIL_UNITS = 4           # nominal share of the tail that the CMFB steers
+CMFB_MIRROR_RATIO = 6         # tail part against the CMFB diode, which carries half a unit
 SIDE = TAIL_UNITS * UNIT / 2
 
 # CAPACITORS (cap_cmim, 1.5 fF/um2 plus 40 aF/um of edge)
 CIN_UNIT_UM = 50.0            # four units of 50 um by 50 um a side
 CIN_UNITS = 4
-CFB_UM = 9.6                  # one unit of 9.6 um by 9.6 um
+CFB_UM = 10.2                 # one unit of 10.2 um by 10.2 um, 39.6 dB with Cin
 CC_UNIT_UM = 45.0             # Miller capacitor, three units a side
 CC_UNITS = 3
 CVCM_UM = 20.0                # decoupling of vcm
 
 # GEOMETRY CHOICES (finger width um, fingers, L um)
+PAIR = (10.0, 20, 4.0)        # thick oxide, 800 um2 a side; shorter than square for a higher gm/ID
+NUNIT = (2.0, 40.0)           # NMOS mirror finger, one unit
+PUNIT = (1.0, 60.0)           # PMOS mirror finger, one unit; dense, so the sources run at low gm/ID
 NCASCODE = (2.0, 18, 2.0)
 NCASCODE_DIODE = (1.0, 1, 60.0)
-PCASCODE = (2.0, 18, 2.0)
+PCASCODE = (2.0, 36, 1.0)
 PCASCODE_DIODE = (1.0, 1, 60.0)
 LEVEL_DENSE = (1.0, 1, 60.0)
 LEVEL_SPARSE = (5.0, 1, 4.0)
-LEVEL_UNITS = 2
 STAGE2 = (1.0, 1, 40.0)
-CMFB_MIRROR = (2.0, 1, 4.0)   # short, so the CMFB mirror pole sits far above the common-mode crossover
-CMFB_PAIR = (1.0, 1, 20.0)
+CMFB_PAIR = (1.0, 1, 60.0)
+CMFB_FOLD = (2.0, 1, 4.0)     # PMOS mirror that folds the reference devices' current
+CMFB_MIRROR = (1.0, 1, 10.0)  # dense enough that the diode keeps a few UT of VDS when hot and fast
 NULLING = (1.0, 1, 60.0)      # PMOS in triode, near 1/gm of the second stage
-PSEUDO = (1.0, 18, 10.0)
-PSEUDO_DIODE = (1.0, 1, 60.0)
-LEAK_REPLICA = (1.0, 1, 10.0)
+PSEUDO = (0.15, 1, 30.0)      # each half of an anti-series pseudo-resistor
+SWITCH_N = (1.0, 1, 0.13)
+SWITCH_P = (2.0, 1, 0.13)
+SUMMING_SWITCH_N = (1.0, 1, 0.45)   # thick oxide, so no tunnelling current reaches the summing node
+SUMMING_SWITCH_P = (1.0, 1, 0.4)
 
 
 def mim(side_um, units=1):
@@ -94,7 +99,7 @@ class Design:
         raise KeyError(name)
 
 
-N, P = "sg13_lv_nmos", "sg13_lv_pmos"
+N, P, HV, HVP = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"
 
 
 def sized(name, model, gm_id, length, current, vds, vsb, **kwargs):
@@ -103,73 +108,87 @@ def sized(name, model, gm_id, length, current, vds, vsb, **kwargs):
     return result.finger_width, result.fingers
 
 
-def build(pair_fingers=8, pair_width=10.0, pair_length=10.0):
+def transmission_gate(name, node_a, node_b, on, off, well, role, thick=False):
+    """An NMOS on `on` and a PMOS on `off` between two nodes, the PMOS well on `well`."""
+    if thick:
+        return [Device(f"{name}N", HV, node_a, on, node_b, "vss", *SUMMING_SWITCH_N, role),
+                Device(f"{name}P", HVP, node_a, off, node_b, well, *SUMMING_SWITCH_P, role)]
+    return [Device(f"{name}N", N, node_a, on, node_b, "vss", *SWITCH_N, role),
+            Device(f"{name}P", P, node_a, off, node_b, well, *SWITCH_P, role)]
+
+
+def build(pair=PAIR):
     design = Design()
     add = design.devices.append
+    nunit = dict(finger_width=NUNIT[0], length=NUNIT[1])
+    punit = dict(finger_width=PUNIT[0], length=PUNIT[1])
+    side = SIDE
 
     # REFERENCE AND MIRRORS
-    nunit = dict(finger_width=2.0, length=40.0)
-    punit = dict(finger_width=2.0, length=60.0)
     add(Device("MB0", N, "ibias", "ibias", "vss", "vss", fingers=1, role="reference diode", current=UNIT, **nunit))
     add(Device("MT", N, "tail", "ibias", "vss", "vss", fingers=TAIL_UNITS - CMFB_TAIL_UNITS, role="tail",
                current=(TAIL_UNITS - CMFB_TAIL_UNITS) * UNIT, **nunit))
-    # The PMOS reference runs at two units, because the gate leakage of every PMOS mirror hangs on it
-    add(Device("MB1", N, "bp", "ibias", "vss", "vss", fingers=2, role="PMOS reference sink", current=2 * UNIT,
-               **nunit))
-    add(Device("MB2", N, "bpc", "ibias", "vss", "vss", fingers=1, role="PMOS cascode bias sink", current=UNIT,
-               **nunit))
+    # The PMOS reference runs at two units, because the gate leakage of every PMOS mirror hangs on it. One
+    # unit is the sparse follower's below, so it costs nothing of its own, and the other starts the bias
+    add(Device("MB1", N, "bp", "ibias", "vss", "vss", fingers=1, role="PMOS reference sink", current=UNIT, **nunit))
     add(Device("MPB", P, "bp", "bp", "vdd", "vdd", fingers=2, role="PMOS reference diode", current=2 * UNIT,
                **punit))
 
-    # VCM REPLICA AND NMOS CASCODE BIAS
-    add(Device("MPV", P, "vcm", "bp", "vdd", "vdd", fingers=1, role="vcm replica feed", current=UNIT, **punit))
-    add(Device("MPN", P, "bnc", "bp", "vdd", "vdd", fingers=1, role="NMOS cascode bias feed", current=UNIT, **punit))
-    add(Device("MNCD", N, "bnc", "bnc", "vrs", "vss", *NCASCODE_DIODE, "NMOS cascode bias diode", UNIT))
-    add(Device("MRP", N, "vcm", "vcm", "vrs", "vss", pair_width, 1, pair_length, "replica of one pair finger",
-               UNIT))
-    add(Device("MPA", P, "na", "bp", "vdd", "vdd", fingers=LEVEL_UNITS, role="tail level reference feed",
-               current=LEVEL_UNITS * UNIT,
+    # VCM REPLICA
+    # vrs is the difference of a dense and a sparse VGS, so the replica tail keeps a nearly constant VDS,
+    # and vcm sits one pair VGS above it
+    add(Device("MPA", P, "na", "bp", "vdd", "vdd", fingers=1, role="tail level reference feed", current=UNIT,
                **punit))
-    add(Device("MA", N, "na", "na", "vss", "vss", *LEVEL_DENSE, "tail level, dense diode", LEVEL_UNITS * UNIT))
-    add(Device("MBV", N, "vdd", "na", "vrs", "vss", *LEVEL_SPARSE, "tail level, sparse follower", UNIT))
+    add(Device("MA", N, "na", "na", "vss", "vss", *LEVEL_DENSE, "tail level, dense diode", UNIT))
+    add(Device("MBV", N, "bp", "na", "vrs", "vss", *LEVEL_SPARSE, "tail level, sparse follower", UNIT))
+    add(Device("MPV", P, "vcm", "bp", "vdd", "vdd", fingers=1, role="vcm replica feed", current=UNIT, **punit))
+    add(Device("MRP", HV, "vcm", "vcm", "vrs", "vss", pair[0], 2, pair[2], "replica of two pair fingers", UNIT))
     add(Device("MRT", N, "vrs", "ibias", "vss", "vss", fingers=3, role="replica tail sink", current=3 * UNIT,
                **nunit))
 
+    # NMOS CASCODE BIAS
+    add(Device("MPN", P, "bnc", "bp", "vdd", "vdd", fingers=1, role="NMOS cascode bias feed", current=UNIT,
+               **punit))
+    add(Device("MNCD", N, "bnc", "bnc", "vrs", "vss", *NCASCODE_DIODE, "NMOS cascode bias diode", UNIT))
+
     # PMOS CASCODE BIAS
+    add(Device("MB2", N, "bpc", "ibias", "vss", "vss", fingers=1, role="PMOS cascode bias sink", current=UNIT,
+               **nunit))
     add(Device("MPD", P, "bpc", "bpc", "vdd", "vdd", *PCASCODE_DIODE, "PMOS cascode bias diode", UNIT))
 
     # FIRST STAGE
-    for side, other in (("p", "n"), ("n", "p")):
-        add(Device(f"M1{side}", N, f"d{side}", f"s{side}", "tail", "vss", pair_width, pair_fingers, pair_length,
-                   "input pair", SIDE))
-        add(Device(f"MNC{side}", N, f"o1{side}", "bnc", f"c{side}", "vss", *NCASCODE, "NMOS cascode", SIDE))
-        add(Device(f"MPC{side}", P, f"o1{side}", "bpc", f"q{side}", "vdd", *PCASCODE, "PMOS cascode", SIDE))
-        add(Device(f"MPF{side}", P, f"r{side}", "bp", "vdd", "vdd", fingers=TAIL_UNITS // 2, role="PMOS source",
-                   current=SIDE, **punit))
+    for name in ("p", "n"):
+        add(Device(f"M1{name}", HV, f"d{name}", f"s{name}", "tail", "vss", *pair, "input pair", side))
+        add(Device(f"MNC{name}", N, f"o1{name}", "bnc", f"c{name}", "vss", *NCASCODE, "NMOS cascode", side))
+        add(Device(f"MPC{name}", P, f"o1{name}", "bpc", f"q{name}", "vdd", *PCASCODE, "PMOS cascode", side))
+        add(Device(f"MPF{name}", P, f"r{name}", "bp", "vdd", "vdd", fingers=TAIL_UNITS // 2, role="PMOS source",
+                   current=side, **punit))
     design.choppers += [("CHd", "dp", "dn", "cp", "cn"), ("CHp", "rp", "rn", "qp", "qn")]
 
     # SECOND STAGE
-    for side in ("p", "n"):
-        add(Device(f"M2{side}", P, f"out{side}", f"o1{side}", "vdd", "vdd", *STAGE2, "second stage",
+    for name in ("p", "n"):
+        add(Device(f"M2{name}", P, f"out{name}", f"o1{name}", "vdd", "vdd", *STAGE2, "second stage",
                    STAGE2_UNITS * UNIT))
-        add(Device(f"ML{side}", N, f"out{side}", "ibias", "vss", "vss", fingers=STAGE2_UNITS,
+        add(Device(f"ML{name}", N, f"out{name}", "ibias", "vss", "vss", fingers=STAGE2_UNITS,
                    role="second-stage load", current=STAGE2_UNITS * UNIT, **nunit))
-        add(Device(f"MZ{side}", P, f"z{side}", "vss", f"o1{side}", "vdd", *NULLING, "nulling resistor"))
-        design.capacitors.append(Capacitor(f"CC{side}", f"out{side}", f"z{side}", CC_UNIT_UM, CC_UNITS,
+        add(Device(f"MZ{name}", P, f"z{name}", "vss", f"o1{name}", "vdd", *NULLING, "nulling resistor"))
+        design.capacitors.append(Capacitor(f"CC{name}", f"out{name}", f"z{name}", CC_UNIT_UM, CC_UNITS,
                                            "Miller capacitor"))
 
     # CMFB
-    # PMOS sensing pairs in strong inversion, for a wide linear range and a low loop gain, steer part of
-    # the tail through a short NMOS mirror
+    # NMOS pairs sense the feedback pins against vcm on one shared tail. The reference devices' current is
+    # folded by a PMOS mirror into the diode of the tail's CMFB part, so a high output common mode takes
+    # tail current away
+    half = CMFB_UNITS * UNIT / 2
     for index, sense in ((1, "fbp"), (2, "fbn")):
-        add(Device(f"MCS{index}", P, "bcm", sense, f"ct{index}", "vdd", *CMFB_PAIR, "CMFB sensing device",
-                   CMFB_UNITS * UNIT / 2))
-        add(Device(f"MCR{index}", P, "vss", "vcm", f"ct{index}", "vdd", *CMFB_PAIR, "CMFB reference device",
-                   CMFB_UNITS * UNIT / 2))
-        add(Device(f"MCT{index}", P, f"ct{index}", "bp", "vdd", "vdd", fingers=CMFB_UNITS, role="CMFB tail",
-                   current=CMFB_UNITS * UNIT, **punit))
-    add(Device("MCD", N, "bcm", "bcm", "vss", "vss", *CMFB_MIRROR, "CMFB diode", CMFB_UNITS * UNIT))
-    add(Device("MTX", N, "tail", "bcm", "vss", "vss", CMFB_MIRROR[0], CMFB_TAIL_UNITS, CMFB_MIRROR[2],
+        add(Device(f"MCS{index}", N, "vdd", sense, "ct", "vss", *CMFB_PAIR, "CMFB sensing device", half / 2))
+        add(Device(f"MCR{index}", N, "cf", "vcm", "ct", "vss", *CMFB_PAIR, "CMFB reference device", half / 2))
+    add(Device("MCT", N, "ct", "ibias", "vss", "vss", fingers=CMFB_UNITS, role="CMFB tail", current=CMFB_UNITS * UNIT,
+               **nunit))
+    add(Device("MCF", P, "cf", "cf", "vdd", "vdd", *CMFB_FOLD, "CMFB fold diode", half))
+    add(Device("MCM", P, "bcm", "cf", "vdd", "vdd", *CMFB_FOLD, "CMFB fold mirror", half))
+    add(Device("MCD", N, "bcm", "bcm", "vss", "vss", *CMFB_MIRROR, "CMFB diode", half))
+    add(Device("MTX", N, "tail", "bcm", "vss", "vss", CMFB_MIRROR[0], CMFB_MIRROR_RATIO, CMFB_MIRROR[2],
                "tail, CMFB part", CMFB_TAIL_UNITS * UNIT))
 
     # INPUT AND FEEDBACK NETWORK
@@ -182,34 +201,38 @@ def build(pair_fingers=8, pair_width=10.0, pair_length=10.0):
         Capacitor("CVCM", "vcm", "vss", CVCM_UM, 1, "vcm decoupling"),
     ]
 
-    # PSEUDO-RESISTORS AND THEIR LEAKAGE REPLICAS
-    # Each gate bias hangs from its own feedback node, so that VSG stays fixed when the output swings
-    for side, feedback, summing in (("p", "fp", "sn"), ("n", "fn", "sp")):
-        add(Device(f"MRA{side}", P, summing, f"bpr{side}", feedback, feedback, *PSEUDO, "pseudo-resistor"))
-        add(Device(f"MRD{side}", P, f"bpr{side}", f"bpr{side}", feedback, feedback, *PSEUDO_DIODE,
-                   "pseudo-resistor bias diode"))
-        add(Device(f"MLR{side}", N, "vrs", f"bpr{side}", "vrs", "vss", *LEAK_REPLICA, "gate-leakage replica"))
+    # PSEUDO-RESISTORS
+    # Two PMOS in anti-series, gates and wells on their shared node, so no diffusion of the summing node
+    # sits in a well at another level
+    for name, feedback, summing in (("p", "fp", "sn"), ("n", "fn", "sp")):
+        add(Device(f"MRA{name}", P, summing, f"pr{name}", f"pr{name}", f"pr{name}", *PSEUDO,
+                   "pseudo-resistor, summing half"))
+        add(Device(f"MRB{name}", P, feedback, f"pr{name}", f"pr{name}", f"pr{name}", *PSEUDO,
+                   "pseudo-resistor, feedback half"))
 
     # RESET
-    for side in ("p", "n"):
-        add(Device(f"MS1{side}", N, f"s{side}", "rst", f"m{side}", "vss", 1.0, 1, 0.13, "reset switch"))
-        add(Device(f"MS2{side}", N, f"m{side}", "rst", "vcm", "vss", 1.0, 1, 0.13, "reset switch"))
-        add(Device(f"MS3{side}", N, f"m{side}", "rstb", "vcm", "vss", 1.0, 1, 0.13, "reset hold switch"))
+    # Transmission gates with the PMOS well on vcm: an NMOS alone passes 0.8 to 0.9 V too slowly when cold
+    # and slow. The summing-node switch goes straight to vcm, which is also the middle node of a T, and
+    # is thick oxide: thin-oxide switches of the same size tunnel 5 to 580 fA into the node
+    for name in ("p", "n"):
+        design.devices += transmission_gate(f"MS{name}", f"s{name}", "vcm", "rst", "rstb", "vcm", "reset switch",
+                                            thick=True)
     # The feedback network is cut from the outputs and held at vcm, so that reset leaves Cfb and the
     # pseudo-resistors with no voltage across them whatever the outputs do while the bias settles
-    for side in ("p", "n"):
-        add(Device(f"MFN{side}", N, f"f{side}", "rstb", f"g{side}", "vss", 1.0, 1, 0.13, "feedback series switch"))
-        add(Device(f"MFP{side}", P, f"f{side}", "rst", f"g{side}", "vdd", 2.0, 1, 0.13, "feedback series switch"))
-        add(Device(f"MFC{side}", N, f"f{side}", "rst", "vcm", "vss", 1.0, 1, 0.13, "feedback reset switch"))
-    add(Device("MSO", N, "outp", "rstd", "outn", "vss", 1.0, 1, 0.13, "output short in reset"))
-    add(Device("MSOP", P, "outp", "rstdb", "outn", "vdd", 2.0, 1, 0.13, "output short in reset"))
+    for name in ("p", "n"):
+        add(Device(f"MFN{name}", N, f"f{name}", "rstb", f"g{name}", "vss", *SWITCH_N, "feedback series switch"))
+        add(Device(f"MFP{name}", P, f"f{name}", "rst", f"g{name}", "vdd", *SWITCH_P, "feedback series switch"))
+        design.devices += transmission_gate(f"MFC{name}", f"f{name}", "vcm", "rst", "rstb", "vcm",
+                                            "feedback reset switch")
+    add(Device("MSO", N, "outp", "rstd", "outn", "vss", *SWITCH_N, "output short in reset"))
+    add(Device("MSOP", P, "outp", "rstdb", "outn", "vdd", *SWITCH_P, "output short in reset"))
 
     # CLOCK AND RESET LOGIC
     inverters = [("ICK0", "clk", "clkb"), ("ICK1", "clkb", "ck"), ("IRS0", "rst", "rstb"), ("IRS1", "rstb", "rstd"),
                  ("IRS2", "rstd", "rstdb")]
     for name, node_in, node_out in inverters:
-        add(Device(f"{name}N", N, node_out, node_in, "vss", "vss", 1.0, 1, 0.13, "inverter"))
-        add(Device(f"{name}P", P, node_out, node_in, "vdd", "vdd", 2.0, 1, 0.13, "inverter"))
-    add(Device("MDCN", N, "ckb", "vdd", "clkb", "vss", 1.0, 1, 0.13, "clock delay match"))
-    add(Device("MDCP", P, "ckb", "vss", "clkb", "vdd", 2.0, 1, 0.13, "clock delay match"))
+        add(Device(f"{name}N", N, node_out, node_in, "vss", "vss", *SWITCH_N, "inverter"))
+        add(Device(f"{name}P", P, node_out, node_in, "vdd", "vdd", *SWITCH_P, "inverter"))
+    add(Device("MDCN", N, "ckb", "vdd", "clkb", "vss", *SWITCH_N, "clock delay match"))
+    add(Device("MDCP", P, "ckb", "vss", "clkb", "vdd", *SWITCH_P, "clock delay match"))
     return design

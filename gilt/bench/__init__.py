@@ -166,9 +166,7 @@ def stopping(context, name, lines, tran, write, output, ladder):
         try:
             folder = run(context, f"{name}_{attempt}", attempt_deck(lines, tran, write, cshunt, divide), (output,))
         except spice.SpiceError as error:
-            stopped = error.log is not None and Path(error.log).is_file() and \
-                "Timestep too small" in Path(error.log).read_text(errors="replace")
-            if stopped and attempt < len(ladder):
+            if spice.stopped(error) and attempt < len(ladder):
                 continue
             raise
         return folder, settings

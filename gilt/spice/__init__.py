@@ -63,6 +63,12 @@ def printed(log, deck=None):
     return values
 
 
+def stopped(error):
+    """Whether a failed run stopped on a time step, which a run with shunt capacitance may pass."""
+    return error.log is not None and Path(error.log).is_file() and \
+        "Timestep too small" in Path(error.log).read_text(errors="replace")
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
