@@ -1,14 +1,17 @@
 import cmath
+import copy
+import dataclasses
 import math
 import re
 
 import numpy as np
 import pytest
 
-from gilt import bench, spice
+from gilt import bench, sizing, spice
 from gilt.amp.budget import capacitance
 from gilt.bench import hand
 from gilt.bench.measure import passband, settle_time
+from gilt.netlist import chopamp
 from gilt.netlist.chopamp import design_from_record
 
 
@@ -17,8 +20,8 @@ def design():
     return design_from_record()
 
 
-def context_at(folder):
-    return bench.Context("tt", 27, 1.2, folder / "header.spice", folder / "chopamp.spice", folder)
+def context_at(folder, netlist=None):
+    return bench.Context("tt", 27, 1.2, folder / "header.spice", netlist or folder / "chopamp.spice", folder)
 
 
 # PRINTED VALUES
@@ -37,92 +40,181 @@ def test_missing_log_fails(tmp_path):
         hand.printed(tmp_path, "hand_vsum_0")
 
 
-def test_segmented_device_is_not_single(design):
-    with pytest.raises(hand.HandError, match="6 instances"):
-        hand.single(design, "MRDp")
+def test_segments_from_the_source_end(design):
+    device, names = hand.segments(design, "MPFp")
+    assert device.source == "vdd"
+    assert names == [f"xdut.xmpfp_{index}" for index in range(6)]
+    with pytest.raises(hand.HandError, match="the design has no MRDp"):
+        hand.segments(design, "MRDp")
+
+
+# THE ELEMENT
+def half(sdint, vds=2e-3, gm=0.5e-12, gds=2e-12, gmb=0.2e-12, igs=5.98e-16, ctype=-1):
+    """One segment with gate and well on the middle node, which is its source when `sdint` is 1."""
+    return {"sdint": sdint, "ctype": ctype, "vds": vds, "vgs": 0.0 if sdint == 1 else vds, "gm": gm, "gds": gds,
+            "gmb": gmb, "igs": igs, "igd": 4e-17, "gjs": -4e-15, "gjd": -3.9e-15}
+
+
+@pytest.mark.parametrize("summing, nodes", [("MRAp", ("sn", "prp", "fp")), ("MRAn", ("sp", "prn", "fn"))])
+def test_element_halves_and_nodes(design, summing, nodes):
+    halves, *found = hand.element(design, summing)
+    assert [device.name for device, _ in halves] == [summing, hand.HALVES[summing]]
+    assert tuple(found) == nodes
+
+
+def test_element_of_another_shape_fails(design):
+    changed = copy.deepcopy(design)
+    changed.device("MRBp").bulk = "vdd"
+    with pytest.raises(hand.HandError, match="MRBp does not have gate, source and well on prp"):
+        hand.element(changed, "MRAp")
+    with pytest.raises(hand.HandError, match="MRBp is not the summing half"):
+        hand.element(design, "MRBp")
+
+
+def test_half_with_the_middle_node_as_source_is_gds():
+    # gm, gmb, the tunnelling and the junctions add nothing when gate, source and well stand still
+    assert hand.half_conductance([half(1, gds=0.999e-12)], "MRAp") == pytest.approx(1e-12, rel=1e-12)
+
+
+def test_interchanged_half_adds_gm_gmb_and_the_overlap_tunnelling():
+    # 0.5 + 2 + 0.2 pS, 0.299 pS of tunnelling at 2 mV and PSP's 1 fS
+    assert hand.half_conductance([half(-1)], "MRBp") == pytest.approx(3e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("gm", [0.0, 1e-12])
+def test_stacked_half_of_two_segments(gm):
+    # The upper segment's source rides on the inner node and its gate does not: g^2 / (2 g + gm), and
+    # g / (2 g + gm) and (g + gm) / (2 g + gm) of the upper and lower segments' noise currents
+    segment = {**half(1, gds=1e-12 - hand.PSP_GMIN, gm=gm, gmb=0.0), "igd": 0.0, "gjs": 0.0, "gjd": 0.0}
+    conductance, shares = hand.half_network([segment, segment], "MRAp")
+    g = 1e-12
+    assert conductance == pytest.approx(g * g / (2 * g + gm), rel=1e-9)
+    assert shares == pytest.approx([((g + gm) / (2 * g + gm)) ** 2, (g / (2 * g + gm)) ** 2], rel=1e-9)
+
+
+@pytest.mark.parametrize("ctype, sdint, sign", [(-1, 1, -1), (-1, -1, 1), (1, 1, 1), (1, -1, -1)])
+def test_terminal_vds_follows_type_and_interchange(ctype, sdint, sign):
+    assert hand.terminal_vds(half(sdint, vds=3e-3, ctype=ctype), "MX") == sign * 3e-3
+
+
+@pytest.mark.parametrize("changes, message", [({"sdint": 0.0}, "sdint 0"), ({"ctype": 2.0}, "ctype 2"),
+                                              ({"vds": -1e-3}, "negative vds"), ({"gm": -3e-12}, "not positive")])
+def test_garbled_half_fails(changes, message):
+    with pytest.raises(hand.HandError, match=message):
+        hand.half_conductance([{**half(-1), **changes}], "MRBp")
+
+
+def element_values(design, summing_halves=(1.0, 1.0), feedback_vds=(3.6e-3, 3.4e-3)):
+    """Both elements with a summing half of the given pS (middle node as source, 0.8 mV) and a feedback
+    half of 3 pS (interchanged), each segment a plain conductance, n times the half's for n segments."""
+    values = {}
+    for summing, conductance, vds in zip(hand.HALVES, summing_halves, feedback_vds):
+        for (device, names), sdint, drop, total in zip(hand.element(design, summing)[0], (1, -1), (0.8e-3, vds),
+                                                        (conductance * 1e-12, 3e-12)):
+            segment = {**half(sdint, vds=drop / len(names), gds=len(names) * total - hand.PSP_GMIN, gm=0.0, gmb=0.0),
+                       "igs": 0.0, "igd": 0.0, "gjs": 0.0, "gjd": 0.0}
+            for name in names:
+                values.update({hand.probe(device, name, key): value for key, value in segment.items()})
+    return values
+
+
+def test_element_conductance_of_two_halves_and_a_hold(design, monkeypatch):
+    monkeypatch.setattr(hand, "HOLD", 1e12)
+    monkeypatch.setattr(hand, "CHOKE", 0.0)
+    monkeypatch.setattr(hand, "HELD", ("prp",))
+    values = element_values(design)
+    # 1 and 3 pS in series with 1 pS from the middle node to vcm: 3 / 5 pS, and 3 / 4 pS without the hold
+    assert hand.element_conductance(values, design, "MRAp") == pytest.approx(0.6e-12, rel=1e-9)
+    assert hand.element_conductance(values, design, "MRAn") == pytest.approx(0.75e-12, rel=1e-9)
+
+
+def test_element_behind_a_choked_hold(design, monkeypatch):
+    monkeypatch.setattr(hand, "HOLD", 1e10)
+    monkeypatch.setattr(hand, "CHOKE", 1e15)
+    monkeypatch.setattr(hand, "HELD", ("prp",))
+    values = element_values(design)
+    # 100 pS at DC take all but 0.029 pS; at the pole (0.85 Hz) the choke leaves 3 / 4 pS
+    assert hand.element_admittance(values, design, "MRAp", 0.0).real == pytest.approx(3e-24 / 104e-12, rel=1e-9)
+    assert hand.element_conductance(values, design, "MRAp") == pytest.approx(0.75e-12, rel=1e-5)
+    held = 1 / complex(1e10, 2 * math.pi * 1e-3 * 1e15)
+    assert hand.element_admittance(values, design, "MRAp", 1e-3) == pytest.approx(3e-24 / (4e-12 + held), rel=1e-9)
+
+
+@pytest.mark.parametrize("halves", [(1.0, 3.0), (3.0, 1.0)])
+def test_highpass_pole_is_the_mean_in_either_order(design, monkeypatch, halves):
+    monkeypatch.setattr(hand, "HELD", ())
+    pole = hand.highpass_pole(element_values(design, halves), design)
+    # 3/4 and 3/2 pS on 139.8 fF
+    assert pole == pytest.approx(1.125e-12 / (2 * math.pi * capacitance(design, "CFBp")), rel=1e-9)
+
+
+def test_element_with_a_missing_value_fails(design):
+    values = element_values(design)
+    device, names = hand.segments(design, "MRBn")
+    del values[hand.probe(device, names[-1], "igs")]
+    with pytest.raises(hand.HandError, match=f"printed no @n.{names[-1]}.nsg13_lv_pmos\\[igs\\]"):
+        hand.element_conductance(values, design, "MRAn")
+
+
+def test_feedback_capacitor_of_the_element(design):
+    assert hand.feedback_capacitor(design, "MRAp").name == "CFBp"
+    assert hand.feedback_capacitor(design, "MRAn").name == "CFBn"
 
 
 # SUMMING-NODE OFFSET
-def offset_values(design, drop_p=0.022, drop_n=0.024, gate_current=4e-12):
-    values = {"v(outp)": 0.372, "v(outn)": 0.370, "v(vcm)": 0.369}
-    for element, pair, drop in (("MRAp", "M1n", drop_p), ("MRAn", "M1p", drop_n)):
-        device, instance = hand.single(design, element)
-        values[hand.probe(device, instance, "vds")] = drop
-        gate, gate_instance = hand.single(design, pair)
-        values[hand.probe(gate, gate_instance, "igs")] = gate_current / 2
-        values[hand.probe(gate, gate_instance, "igd")] = gate_current / 2
-        values[hand.probe(gate, gate_instance, "igb")] = 0.0
+def offset_values(design, feedback_flag=-1):
+    values = {"v(outp)": 0.762, "v(outn)": 0.760, "v(vcm)": 0.7565}
+    values.update(element_values(design, feedback_vds=(3.6e-3, 3.4e-3)))
+    for summing in hand.HALVES:
+        device, names = hand.element(design, summing)[0][1]
+        for name in names:
+            values[hand.probe(device, name, "sdint")] = feedback_flag
     return values
 
 
 def test_summing_offset_of_known_drops(design):
-    # Outputs 2 mV above vcm, summing nodes 23 mV below the outputs on average
-    assert hand.summing_offset(offset_values(design), design) == pytest.approx(-21.0, abs=1e-9)
+    # Outputs 4.5 mV above vcm; the summing nodes 0.8 mV below the middle nodes, which lie 3.6 and 3.4 mV
+    # below the feedback nodes
+    assert hand.summing_offset(offset_values(design), design) == pytest.approx(4.5 - 4.3, abs=1e-9)
 
 
-def test_summing_offset_follows_the_gate_current(design):
-    # Current out of the gate puts the summing nodes above the outputs
-    assert hand.summing_offset(offset_values(design, gate_current=-4e-12), design) == pytest.approx(25.0, abs=1e-9)
-
-
-def test_summing_offset_without_gate_current_fails(design):
-    with pytest.raises(hand.HandError, match="no gate current"):
-        hand.summing_offset(offset_values(design, gate_current=0.0), design)
+def test_summing_offset_follows_the_interchange(design):
+    # With the feedback halves not interchanged the middle nodes lie above the feedback nodes
+    assert hand.summing_offset(offset_values(design, feedback_flag=1), design) == pytest.approx(4.5 + 2.7, abs=1e-9)
 
 
 def test_summing_offset_without_a_drop_fails(design):
     values = offset_values(design)
-    device, instance = hand.single(design, "MRAp")
-    del values[hand.probe(device, instance, "vds")]
+    device, names = hand.segments(design, "MRAp")
+    del values[hand.probe(device, names[0], "vds")]
     with pytest.raises(hand.HandError, match="printed no"):
         hand.summing_offset(values, design)
 
 
-# PSEUDO-RESISTOR CONDUCTANCE
-def conductance_values(design, gds=1.2e-10, gm=1.2e-10, replica=16e-15):
-    values = {}
-    for element in hand.SIDES:
-        device, instance = hand.single(design, element)
-        values.update({hand.probe(device, instance, "gds"): gds, hand.probe(device, instance, "gm"): gm,
-                       hand.probe(device, instance, "cgg"): 390e-15, hand.probe(device, instance, "cgd"): 0.0})
-        for diode, name in hand.segments(design, hand.DIODES[element]):
-            values[hand.probe(diode, name, "cgg")] = 20e-15
-        device, instance = hand.single(design, hand.REPLICAS[element])
-        values[hand.probe(device, instance, "cgg")] = replica
-    return values
-
-
-def test_element_conductance_adds_the_gate_lag(design):
-    # 510 fF ride on the feedback node against 16 fF held at vrs: 3 % of gm adds to gds
-    conductance = hand.element_conductance(conductance_values(design), design, "MRAp")
-    assert conductance == pytest.approx(1.2e-10 + 16 / 526 * 1.2e-10, rel=1e-9)
-
-
-def test_element_conductance_without_a_replica_is_gds(design):
-    assert hand.element_conductance(conductance_values(design, replica=0.0), design, "MRAn") == \
-        pytest.approx(1.2e-10, rel=1e-12)
-
-
-def test_element_without_conductance_fails(design):
-    with pytest.raises(hand.HandError, match="not positive"):
-        hand.element_conductance(conductance_values(design, gds=0.0), design, "MRAp")
-
-
-def test_element_without_a_capacitance_fails(design):
-    values = conductance_values(design)
-    device, instance = hand.single(design, "MRAn")
-    del values[hand.probe(device, instance, "cgg")]
-    with pytest.raises(hand.HandError, match="printed no"):
-        hand.element_conductance(values, design, "MRAn")
-
-
-def test_highpass_pole_of_the_mean_conductance(design):
-    values = conductance_values(design, gds=1e-9, gm=0.0)
-    device, instance = hand.single(design, "MRAn")
-    values[hand.probe(device, instance, "gds")] = 3e-9
-    # 2 nS on 139.8 fF
-    assert hand.highpass_pole(values, design) == pytest.approx(2e-9 / (2 * math.pi * capacitance(design, "CFBp")),
-                                                               rel=1e-12)
+# ONE HALF AGAINST A SMALL AC RUN (ngspice only)
+@pytest.mark.parametrize("length", [10.0, None])
+@pytest.mark.parametrize("drop", [10e-3, -10e-3, 0.84e-3, -0.84e-3])
+def test_half_against_a_small_ac_run(tmp_path, design, length, drop):
+    # One segment of 10 um, and the summing half as the design draws it
+    context = bench.local("tt", 27, tmp_path)
+    device = design.device("MRAp")
+    lines = chopamp.mos_lines(dataclasses.replace(device, drain="outer", gate="middle", source="middle",
+                                                  bulk="middle", length=length or device.length))
+    models = [f"@n.{line.split()[0].lower()}.n{device.model}" for line in lines]
+    deck = [f"* one element half at {drop * 1e3:g} mV", f".include {context.header}",
+            "vmiddle middle 0 0.76", f"vouter outer 0 dc {0.76 + drop:.9g} ac 1", *lines]
+    deck += bench.control("op", *(f"print {model}[{item}]" for model in models for item in hand.HALF),
+                          f"ac lin 1 {hand.ELEMENT_FREQUENCY:g} {hand.ELEMENT_FREQUENCY:g}", "print real(-i(vouter))")
+    values = spice.printed(spice.run(spice.Job(tmp_path / "half", "\n".join(deck) + "\n", (), "half.sp")) / "half.log")
+    segments = [{item: values[f"{model}[{item}]"] for item in hand.HALF} for model in models]
+    measured = values["real(-i(vouter))"]
+    assert sum(hand.terminal_vds(segment, device.name) for segment in segments) == pytest.approx(drop, rel=1e-6)
+    # Within 0.3 % when written
+    assert hand.half_conductance(segments, device.name) == pytest.approx(measured, rel=0.01)
+    if abs(drop) > 5e-3:
+        # Each segment read in the other orientation misses by 20 % or more at 10 mV
+        turned = [{**segment, "sdint": -segment["sdint"]} for segment in segments]
+        assert abs(hand.half_conductance(turned, device.name) / measured - 1) > 0.2
 
 
 # THE LOWER CORNER OF TWO POLES
@@ -176,20 +268,36 @@ def test_phasor_of_a_garbled_record_fails():
         hand.phasor(t, value[:-1], 1e4, 2e-4)
 
 
-# FEEDBACK-PIN LOAD
-def test_pin_load_of_a_lossy_capacitor():
-    f = np.logspace(2, 5, 31)
-    admittance = 3e-10 + 2j * math.pi * f * 268e-15
-    capacitance, resistance = hand.pin_load(f, admittance, 1.1e4)
-    assert capacitance == pytest.approx(268e-15, rel=1e-6)
-    assert resistance == pytest.approx(1 / 3e-10, rel=1e-6)
+# COMMON-MODE LOOP BROKEN AT THE CMFB INPUTS
+@pytest.mark.parametrize("injection, voltage, current", [("voltage", "ac 1", ""), ("current", "", "ac 1")])
+def test_broken_sensing_netlist(tmp_path, design, injection, voltage, current):
+    netlist = tmp_path / "chopamp.spice"
+    netlist.write_text(chopamp.netlist(design, sizing.load(need=("chopper",))["chopper"]))
+    broken, outputs = hand.broken_sensing(context_at(tmp_path, netlist), design, injection)
+    text = broken.netlist.read_text()
+    assert outputs == {"fbp": "outp", "fbn": "outn"}
+    for name in hand.CMFB_SENSING:
+        device = design.device(name)
+        assert [line for line in text.splitlines() if line.startswith(f"X{name}")] == \
+            chopamp.mos_lines(dataclasses.replace(device, gate=f"{device.gate}_break"))
+    for pin in ("fbp", "fbn"):
+        assert f"vbreak{pin} {pin}_break {pin} dc 0 {voltage}\nibreak{pin} 0 {pin}_break dc 0 {current}\n" in text
+    # Nothing but the sensing devices leaves the pins
+    assert text.count(" fbp ") == netlist.read_text().count(" fbp ") - len(chopamp.mos_lines(design.device("MCS1"))) + 1
 
 
-@pytest.mark.parametrize("admittance", [-3e-10 + 1e-9j, 3e-10 - 1e-9j, complex(float("nan"), 1e-9)])
-def test_pin_load_that_is_not_a_lossy_capacitor_fails(admittance):
-    f = np.logspace(2, 5, 31)
-    with pytest.raises(hand.HandError):
-        hand.pin_load(f, np.full(len(f), admittance), 1.1e4)
+def test_broken_sensing_of_another_netlist_or_design_fails(tmp_path, design):
+    netlist = tmp_path / "chopamp.spice"
+    netlist.write_text("* no sensing devices\n.subckt chopamp a b\n.ends chopamp\n")
+    with pytest.raises(hand.HandError, match="does not hold the line"):
+        hand.broken_sensing(context_at(tmp_path, netlist), design, "voltage")
+    with pytest.raises(hand.HandError, match="the design has no MCS1"):
+        hand.broken_sensing(context_at(tmp_path, netlist), dataclasses.replace(design, devices=[]), "voltage")
+    changed = copy.deepcopy(design)
+    changed.device("MCS2").gate = "vcm"
+    netlist.write_text(chopamp.netlist(changed, sizing.load(need=("chopper",))["chopper"]))
+    with pytest.raises(hand.HandError, match="MCS2 senses vcm, not a feedback pin"):
+        hand.broken_sensing(context_at(tmp_path, netlist), changed, "voltage")
 
 
 # START-UP TIME FROM PRINTED MEASURES
@@ -245,25 +353,31 @@ def test_garbled_waveform_fails(tmp_path):
 
 
 # START-UP TIME OF A KNOWN WAVEFORM (ngspice only)
-def known_waveform(folder, bump):
-    """outp falls from 50 mV to 0 between the release and 700 us, then has a 100 us bump of `bump` V at 2 ms;
-    outn settles at 500 us."""
+def known_waveform(folder, step, bump):
+    """outp falls from `step` V to 0 between the release and 390 us later, then has a 100 us bump of `bump` V
+    at 2 ms; outn falls from 0.9 mV to 0 in the 190 us after the release."""
+    release = bench.RESET_END_US
     deck = ["* synthetic start-up waveform",
-            "vp outp 0 pwl(0 0 310u 0.05 700u 0 2m 0 2.01m {0} 2.09m {0} 2.1m 0)".format(bump),
-            "vn outn 0 pwl(0 0 310u -0.03 500u 0)"] + \
+            f"vp outp 0 pwl(0 0 {release}u {step} {release + 390}u 0 2m 0 2.01m {bump} 2.09m {bump} 2.1m 0)",
+            f"vn outn 0 pwl(0 0 {release}u -0.0009 {release + 190}u 0)"] + \
         bench.control("tran 1u 5m", "write startup.raw time v(outp) v(outn)")
     return spice.run(spice.Job(folder, "\n".join(deck) + "\n", ("startup.raw",), "waveform.sp")) / "startup.raw"
 
 
-@pytest.mark.parametrize("bump, expected", [(0.9e-3, 700e-6 - 0.001 / 0.05 * 390e-6), (1.1e-3, 2.0909e-3)])
-def test_startup_of_a_known_waveform(tmp_path, bump, expected):
-    waveform = known_waveform(tmp_path / "waveform", bump)
+@pytest.mark.parametrize("step, bump, expected", [(0.05, 0.9e-3, 390 - 0.001 / 0.05 * 390),
+                                                   (0.05, 1.1e-3, 2090.9 - bench.RESET_END_US),
+                                                   (0.0009, 0.9e-3, 0.0),
+                                                   (0.0009, 1.1e-3, 2090.9 - bench.RESET_END_US)])
+def test_startup_of_a_known_waveform(tmp_path, step, bump, expected):
+    waveform = known_waveform(tmp_path / "waveform", step, bump)
     measured = hand.startup_us(context_at(tmp_path), waveform)
-    # A bump just inside the 1 mV band is ignored; just past it, the output settles after the bump
-    assert measured == pytest.approx((expected - 310e-6) * 1e6, abs=1.0)
+    # A bump just inside the 1 mV band is ignored; just past it, the output settles after the bump. An
+    # output that stays in the band settles at the release
+    assert measured == pytest.approx(expected, abs=1.0)
     plot = spice.read_raw(waveform)[0]
     final = float(np.mean(plot["v(outp)"].real[plot["time"].real >= 4.5e-3]))
-    assert settle_time(plot["time"].real, plot["v(outp)"].real, final, 1e-3, 310e-6) * 1e6 == \
+    release = bench.RESET_END_US * 1e-6
+    assert settle_time(plot["time"].real, plot["v(outp)"].real, final, 1e-3, release) * 1e6 == \
         pytest.approx(measured, abs=1.0)
 
 
@@ -283,7 +397,8 @@ def closed_loop(context):
 def test_input_impedance_against_transient(context, closed_loop, phase):
     index = list(bench.PHASES).index(phase)
     impedance = hand.zin(context, bench.PHASES[phase])
-    # 9.00 Mohm from both when written; the old window (1.06 to 11 Mohm) took half or twice as much
+    # 8.350 Mohm from the bench and 8.347 and 8.350 Mohm from the transient when written; the old window
+    # (1.06 to 11 Mohm) took half or twice as much
     assert closed_loop["zin_mohm"][index] == pytest.approx(abs(impedance) / 1e6, rel=0.02)
 
 
@@ -291,14 +406,27 @@ def test_input_impedance_against_transient(context, closed_loop, phase):
 def test_highpass_corner_against_element_conductance(context, closed_loop, phase):
     index = list(bench.PHASES).index(phase)
     corner = hand.fhp_hz(context, bench.PHASES[phase], closed_loop["bw_hz"][index])
-    # 123.6 and 126.9 Hz from the bench against 123.0 and 126.0 Hz when written
-    assert closed_loop["fhp_hz"][index] == pytest.approx(corner, rel=0.03)
+    # 0.1623 and 0.1630 Hz from the bench against 0.1619 and 0.1623 Hz when written; the halves read in the
+    # other orientation give 48 % more
+    assert closed_loop["fhp_hz"][index] == pytest.approx(corner, rel=0.01)
+
+
+def test_element_conductance_against_the_element_alone(context):
+    design = design_from_record()
+    probes = hand.element_probes(design) + hand.element_node_probes(design, "MRAp")
+    values = hand.op_values(context, 0, probes, "hand_element_op")
+    alone = hand.element_alone(context, values, design, "MRAp")
+    calculated = hand.element_admittance(values, design, "MRAp", hand.ELEMENT_FREQUENCY)
+    # 0.155 + 0.034j pS from both within 0.2 % when written, the feedback half 23 mV off its middle node;
+    # read in the other orientation the halves give 50 % more, and without the hold 22 % more
+    assert abs(calculated - alone) <= 0.01 * abs(alone)
 
 
 def test_summing_offset_against_element_drop(context):
     figures, _ = bench.op(context)
-    # -20.90 mV: 1.59 mV of output common mode less 22.49 mV across the pseudo-resistors
-    assert figures["vsum_mv"] == pytest.approx(hand.vsum_mv(context), abs=0.02)
+    # -0.004 mV when written: the output common mode 23.71 mV below vcm less the same across the elements,
+    # within 0.1 uV; a drop of the wrong sign would miss by 47 mV
+    assert figures["vsum_mv"] == pytest.approx(hand.vsum_mv(context), abs=0.002)
 
 
 def test_common_mode_margin_against_open_loop(context):
@@ -310,8 +438,10 @@ def test_common_mode_margin_against_open_loop(context):
         found = [match for match in found if match]
         if len(found) != 1:
             pytest.fail(f"phase {phase}: the loop bench names {len(found)} common-mode crossovers")
-        assert figures["cm_pm_deg"][index] == pytest.approx(plain.phase_margin, abs=1.5)
-        assert float(found[0].group(1)) == pytest.approx(plain.frequency, rel=0.02)
+        # 72.27 and 72.30 deg at 10.91 and 10.89 kHz from the bench against 72.21 and 72.18 deg at 10.91 and
+        # 10.93 kHz when written; the bench's current injection turned moved its margin by 5 to 8 deg
+        assert figures["cm_pm_deg"][index] == pytest.approx(plain.phase_margin, abs=0.5)
+        assert float(found[0].group(1)) == pytest.approx(plain.frequency, rel=0.01)
 
 
 def test_startup_time_against_measure(context):

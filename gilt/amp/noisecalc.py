@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from gilt import bench, sizing, spice
-from gilt.amp.check import instances
+from gilt.amp.check import CHOKE, HELD, HOLD, hold, instances
+from gilt.bench.hand import CAPACITANCE, HALF, HandError, half_network
 from gilt.lut.build import stack_small_signal
 from gilt.netlist.chopamp import design_from_record
 
@@ -16,11 +17,18 @@ FREQUENCY = bench.NOISE_FREQUENCY
 OFF_RATIO = 1e3            # an on switch conducts at least this many times its off partner
 # a and b terminals of the transmission gates 1 to 4 of the chopper cell
 GATES = {"1": ("ap", "bp"), "2": ("an", "bn"), "3": ("ap", "bn"), "4": ("an", "bp")}
+BOLTZMANN = 1.380649e-23
 CHANNEL = ("gm", "gmb", "gds", "sid", "sfl")
-PAIR = CHANNEL + ("cgg",)
-JUNCTION = {"drain": "sdi", "source": "ssi"}
+# PSP's cgg leaves out the overlap capacitances, about a tenth of the thick pair's gate capacitance
+GATE_CAPACITANCE = ("cgg", "cgsol", "cgdol")
+PAIR = CHANNEL + GATE_CAPACITANCE
 GATE = ("sigs", "sigd")
+# PSP prints these per end in its own frame, in which source and drain are interchanged when sdint is -1
+ENDS = {"drain": {"junction": "sdi", "gate": "sigd"}, "source": {"junction": "ssi", "gate": "sigs"}}
+SWITCHED = CHANNEL + ("sdint", "sdi", "ssi")
+ELEMENT = HALF + ("sid", "sfl", "sdi", "ssi", "sigd", "sigs") + CAPACITANCE["drain"] + CAPACITANCE["source"]
 SWITCH = ("gds", "sid", "sfl")
+NOISY = "noisy=0" not in " ".join(hold())   # whether the benches' holds carry thermal noise
 STACK_KEYS = ("gm", "gds", "gmb", "sid", "sfl", "ids", "cgg", "cgs", "cgd", "ige", "vdss")
 
 
@@ -73,17 +81,27 @@ class Circuit:
         return [f"@c.xdut.x{capacitor.name.lower()}{suffix}.c1[capacitance]" for suffix in suffixes]
 
     def on_summing_node(self, node):
-        """Devices with a channel terminal on a summing node, and with their gate on it."""
-        channel = [device for device in self.design.devices if node in (device.drain, device.source)]
-        gate = [device for device in self.design.devices if device.gate == node]
-        return channel, gate
+        """Elements, other devices with a channel terminal on a summing node, and devices with their gate on it.
 
-    def junction(self, device, node):
-        """The junction noise probe of the segment end that lies on a node."""
+        An element is a pair of devices in anti-series, each with gate, source and well on one middle node,
+        given as (summing half, feedback half).
+        """
+        channel = [device for device in self.design.devices if node in (device.drain, device.source)]
+        elements = []
+        for device in [device for device in channel if device.gate == device.source == device.bulk]:
+            partners = [other for other in self.design.devices if other is not device and
+                        other.gate == other.source == other.bulk == device.gate]
+            if device.drain != node or len(partners) != 1 or partners[0].drain == node:
+                raise NoiseCalcError(f"{device.name} on {node} is not the summing half of an anti-series element")
+            elements.append((device, partners[0]))
+        halves = [device for element in elements for device in element]
+        gate = [device for device in self.design.devices if device.gate == node]
+        return elements, [device for device in channel if device not in halves], gate
+
+    def end_segment(self, device, node):
+        """The segment of a device whose end lies on a node, and whether that end is its drain."""
         names = self.segments[device.name]
-        if device.drain == node:
-            return self.probe(device, names[-1], JUNCTION["drain"])
-        return self.probe(device, names[0], JUNCTION["source"])
+        return (names[-1], True) if device.drain == node else (names[0], False)
 
     def capacitor(self, node, role):
         found = [capacitor for capacitor in self.design.capacitors
@@ -100,11 +118,13 @@ class Circuit:
                 wanted += [self.probe(device, instance, quantity)
                            for instance in self.segments[device.name] for quantity in quantities]
         for node in self.summing:
-            channel, gate = self.on_summing_node(node)
+            elements, channel, gate = self.on_summing_node(node)
+            for element in elements:
+                wanted += [self.probe(device, instance, quantity) for device in element
+                           for instance in self.segments[device.name] for quantity in ELEMENT]
             for device in channel:
                 wanted += [self.probe(device, instance, quantity)
-                           for instance in self.segments[device.name] for quantity in CHANNEL]
-                wanted.append(self.junction(device, node))
+                           for instance in self.segments[device.name] for quantity in SWITCHED]
             for device in gate:
                 wanted += [self.probe(device, instance, quantity)
                            for instance in self.segments[device.name] for quantity in GATE]
@@ -169,15 +189,52 @@ def single(devices, test, what):
     return found[0]
 
 
-def terms(values, design, switches):
+def end(half, terminal, name):
+    """PSP's names for the junction and gate noise at a netlist terminal ("drain" or "source")."""
+    if half["sdint"] not in (-1, 1):
+        raise NoiseCalcError(f"{name} prints sdint {half['sdint']:g}, not -1 or 1")
+    if half["sdint"] == 1:
+        return ENDS[terminal]
+    return ENDS["source" if terminal == "drain" else "drain"]
+
+
+def element_noise(circuit, values, element, held):
+    """Noise current power into the summing node from an anti-series element, and the share of a current
+    into its middle node that reaches the summing node.
+
+    Each half is its admittance at FREQUENCY from the operating point, where the capacitances of its nodes
+    exceed its conductance, and carries its segments' channel noise in the shares that reach its outer node,
+    with the gate and junction noise of that end. `held` is the admittance from the middle node to vcm.
+    """
+    admittances, noises = [], []
+    for device in element:
+        half = [{quantity: values[circuit.probe(device, instance, quantity)] for quantity in ELEMENT}
+                for instance in circuit.segments[device.name]]
+        try:
+            admittance, shares = half_network(half, device.name, FREQUENCY)
+        except HandError as error:
+            raise NoiseCalcError(str(error)) from None
+        outer = end(half[-1], "drain", device.name)
+        admittances.append(admittance)
+        noises.append(sum(share * (abs(segment["sid"]) + abs(segment["sfl"]) / FREQUENCY)
+                          for share, segment in zip(shares, half)) +
+                      abs(half[-1][outer["gate"]]) + abs(half[-1][outer["junction"]]))
+    summing, feedback = admittances
+    middle = abs(summing + feedback + held) ** 2
+    return (noises[0] * abs(feedback + held) ** 2 + noises[1] * abs(summing) ** 2) / middle, \
+        abs(summing) ** 2 / middle
+
+
+def terms(values, design, switches, temp):
     """Input-referred power density of each group at FREQUENCY, in V^2/Hz, summed over both halves.
 
-    First-stage noise is referred to the pair's gate and multiplied by the noise gain (Cin + Cfb + cgg)/Cin.
+    First-stage noise is referred to the pair's gate and multiplied by the noise gain (Cin + Cfb + Cgate)/Cin.
+    The benches' holds (HELD) count as the benches place them, their noise at `temp` in C.
     Left out:
-    - the tail, CMFB and bias lines, which move both halves alike
-    - the second stage and the nulling resistor, divided by gm1/(2 pi f Cc), about 220 at 1 kHz
-    - the feedback switches, which lie in series with Cfb and are scaled by Cfb/Cin
-    - the noise of the pseudo-resistors' gate bias, which their gate capacitance filters
+    - the tail with its CMFB part, the folded CMFB and the bias lines, which move both halves alike
+    - the second stage, its loads and the nulling resistors, divided by gm1/(2 pi f Cc), 0.3 % of the power
+      at tt, 27 C
+    - the feedback switches and the feedback reset gates, which lie in series with Cfb and are scaled by Cfb/Cin
     """
     circuit = Circuit(design, switches)
     missing = [name for name in circuit.probes() if name not in values]
@@ -222,7 +279,8 @@ def terms(values, design, switches):
         transconductance = row["gm"] * passed
 
         node = pair.gate
-        total = capacitance(node, "input capacitor") + capacitance(node, "feedback capacitor") + row["cgg"]
+        total = capacitance(node, "input capacitor") + capacitance(node, "feedback capacitor") + \
+            sum(row[name] for name in GATE_CAPACITANCE)
         gain = (total / capacitance(node, "input capacitor")) ** 2
         add("input pair, thermal", gain * row["sid"] / row["gm"] ** 2)
         add("input pair, 1/f", gain * row["sfl"] / FREQUENCY / row["gm"] ** 2)
@@ -236,17 +294,31 @@ def terms(values, design, switches):
     # SUMMING NODES
     # A noise current into a summing node is cancelled by an input voltage across Cin, whatever the
     # other capacitances on the node
+    def held(node):
+        return 1 / complex(HOLD, omega * CHOKE) if node in HELD else 0j
+
+    hold = 4 * BOLTZMANN * (temp + 273.15) if NOISY else 0.0
     for node in circuit.summing:
         scale = 1 / (omega * capacitance(node, "input capacitor")) ** 2
-        channel, gate = circuit.on_summing_node(node)
+        elements, channel, gate = circuit.on_summing_node(node)
         for device in gate:
             current = sum(abs(values[circuit.probe(device, instance, quantity)])
                           for instance in circuit.segments[device.name] for quantity in GATE)
             add(f"summing node, {device.role} gate current", scale * current)
+        for element in elements:
+            current, share = element_noise(circuit, values, element, held(element[0].gate))
+            add(f"summing node, {element[0].role.split(',')[0]}", scale * current)
+            if hold and element[0].gate in HELD:
+                add("summing node, hold resistors", scale * hold * held(element[0].gate).real * share)
         for device in channel:
             row = composite(circuit, values, device, CHANNEL)
-            junction = abs(values[circuit.junction(device, node)])
+            instance, at_drain = circuit.end_segment(device, node)
+            side = end({"sdint": values[circuit.probe(device, instance, "sdint")]}, "drain" if at_drain else "source",
+                       device.name)
+            junction = abs(values[circuit.probe(device, instance, side["junction"])])
             add(f"summing node, {device.role}", scale * (row["sid"] + row["sfl"] / FREQUENCY + junction))
+        if hold and node in HELD:
+            add("summing node, hold resistors", scale * hold * held(node).real)
     return power
 
 
@@ -257,8 +329,16 @@ def densities(power):
     return figures
 
 
+def shares(power):
+    """Each group's part of the total power, largest first."""
+    total = sum(power.values())
+    if not total > 0:
+        raise NoiseCalcError("the groups sum to no noise")
+    return dict(sorted(((group, value / total) for group, value in power.items()), key=lambda item: -item[1]))
+
+
 def run(context, phase="a", design=None, switches=None):
-    """The operating point of the noise bench's deck for a phase, and each group's density in nV/rtHz."""
+    """The operating point of the noise bench's deck for a phase, and each group's power density in V^2/Hz."""
     design = design or design_from_record()
     switches = switches or sizing.load(need=("chopper",))["chopper"]
     clock = bench.PHASES[phase]
@@ -266,8 +346,12 @@ def run(context, phase="a", design=None, switches=None):
     lines = bench.preamble(context, f"gilt chopamp device noise at the operating point, phase {phase}") + \
         bench.supplies(context, clock=clock, inputs=False) + bench.differential_input(context, clock)
     folder = bench.run(context, f"noisecalc_{phase}",
-                       lines + bench.control("op", *[f"print {probe}" for probe in circuit.probes()]))
-    return densities(terms(read(folder / f"noisecalc_{phase}.log"), design, switches))
+                       lines + bench.control(*bench.state_probe(), *[f"print {probe}" for probe in circuit.probes()]))
+    try:
+        bench.operating_state(folder, f"the operating point of noisecalc, phase {phase}")
+    except bench.BenchError as error:
+        raise NoiseCalcError(str(error)) from None
+    return terms(read(folder / f"noisecalc_{phase}.log"), design, switches, context.temp)
 
 
 def main(argv=None):
@@ -281,13 +365,16 @@ def main(argv=None):
     context = bench.local(args.corner, args.temp, args.out, netlist=args.netlist)
     for phase in args.phase or list(bench.PHASES):
         try:
-            figures = run(context, phase)
+            power = run(context, phase)
+            parts = shares(power)
         except (NoiseCalcError, bench.BenchError, sizing.SizingError, spice.SpiceError) as error:
             print(f"noisecalc: {error}", file=sys.stderr)
             return 1
-        print(f"phase {phase}, {args.corner}, {args.temp:g} C (nV/rtHz at {FREQUENCY:g} Hz)")
-        for group, value in figures.items():
-            print(f"  {group:<48} {value:8.2f}")
+        figures = densities(power)
+        print(f"phase {phase}, {args.corner}, {args.temp:g} C (nV/rtHz at {FREQUENCY:g} Hz, share of the power)")
+        for group, share in parts.items():
+            print(f"  {group:<48} {figures[group]:8.2f} {share:8.2%}")
+        print(f"  {'total':<48} {figures['total']:8.2f}")
     return 0
 
 

@@ -1,20 +1,27 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
 
 import numpy as np
 
-from gilt.amp.budget import capacitance
-from gilt.amp.check import instances, parse
-from gilt.bench import (FINAL_WINDOW, INPUT_LEVEL, RESET_END_US, SETTLE, STARTUP_TOLERANCE, ZIN_FREQUENCY, control,
-                        preamble, raw, run, settled, supplies)
-from gilt.bench.measure import at_frequency
-from gilt.benchpost.loop import crossover
-from gilt.netlist.chopamp import design_from_record
+from gilt.amp.check import CHOKE, HELD, HOLD, hold, instances, parse
+from gilt.bench import (FINAL_WINDOW, INPUT_LEVEL, RESET_END_US, SETTLE, STARTUP_TOLERANCE, ZIN_FREQUENCY, BenchError,
+                        control, operating_state, preamble, raw, run, settled, state_probe, supplies)
+from gilt.benchpost import PostError
+from gilt.benchpost.loop import crossover, loop_gain
+from gilt.netlist.chopamp import design_from_record, mos_lines
 
-SIDES = {"MRAn": "M1p", "MRAp": "M1n"}  # pseudo-resistor on the gate of each pair device
-DIODES = {"MRAn": "MRDn", "MRAp": "MRDp"}
-REPLICAS = {"MRAn": "MLRn", "MRAp": "MLRp"}
+HALVES = {"MRAp": "MRBp", "MRAn": "MRBn"}  # summing half and feedback half of each anti-series element
+HALF = ("sdint", "ctype", "vds", "vgs", "gm", "gds", "gmb", "igs", "igd", "gjs", "gjd")
+# PSP's capacitances at each end of a device in its own frame: intrinsic, junction and overlap
+CAPACITANCE = {"drain": ("cdd", "cjd", "cgdol"), "source": ("css", "cjs", "cgsol")}
+# S; PSP103 places this fixed conductance from drain to source, and no operating-point output includes it
+PSP_GMIN = 1e-15
+ELEMENT_FREQUENCY = 1e-3   # Hz, where the halves' capacitances admit a few millionths of their conductance
+ELEMENT_INDUCTANCE = 1e18  # H, 6e15 ohm at ELEMENT_FREQUENCY
+CMFB_SENSING = ("MCS1", "MCS2")     # where the common-mode loop is broken
+PINS = {"fbp": "outp", "fbn": "outn"}  # feedback pins and the outputs that the benches join to them
 # V; at 1 mV the transient reads 0.8 % above the .ac and at 10 mV seven times higher, because the
 # first stage leaves its linear range; 0.1 mV agrees with the .ac within 0.01 %
 ZIN_AMPLITUDE = 1e-4
@@ -49,55 +56,177 @@ def probe(device, instance, quantity):
     return f"@n.{instance}.n{device.model}[{quantity}]"
 
 
-def single(design, name):
-    """The one ngspice instance of an unsegmented device."""
-    found = [(device, instance) for device, instance in instances(design) if device.name == name]
-    if len(found) != 1:
-        raise HandError(f"{name} has {len(found)} instances, one is expected")
-    return found[0]
-
-
-def segments(design, name):
-    return [(device, instance) for device, instance in instances(design) if device.name == name]
-
-
 # OPERATING POINT
 def op_values(context, clock, probes, name):
+    """The printed `probes` of an operating point that must be the designed state."""
     lines = preamble(context, f"gilt chopamp operating point for a hand calculation, clk at {clock}")
-    lines += supplies(context, clock=clock) + [settled(context, clock)]
-    folder = run(context, name, lines + control("op", *(f"print {item}" for item in probes)))
+    lines += supplies(context, clock=clock) + [settled(context, clock), *hold()]
+    folder = run(context, name, lines + control(*state_probe(), *(f"print {item}" for item in probes)))
+    designed(folder, name)
     return printed(folder, name)
 
 
-def summing_offset(values, design):
-    """Summing-node common mode against vcm in mV, from the output common mode and the pseudo-resistors' drop.
+def designed(folder, name, feedback=False):
+    """Fail unless the run's operating point is the designed state."""
+    try:
+        operating_state(folder, f"the operating point of {name}", feedback)
+    except BenchError as error:
+        raise HandError(str(error)) from None
 
-    Each summing node sits one element VDS away from its feedback node, which the closed switches join to an
-    output. PSP reports |VDS| only, so the sign comes from the pair's gate current, which the element must
-    supply: current into the gate puts the summing node below the output.
+
+# THE ELEMENT
+def segments(design, name):
+    """A device and its ngspice instances, source end first."""
+    found = [instance for device, instance in instances(design) if device.name == name]
+    if not found:
+        raise HandError(f"the design has no {name}")
+    return design.device(name), found
+
+
+def element(design, summing):
+    """The two halves of an anti-series element, each as (device, instances), and its summing, middle and
+    feedback nodes.
+
+    Each half has gate, source and well on the middle node and its drain on the outer node.
+    """
+    if summing not in HALVES:
+        raise HandError(f"{summing} is not the summing half of an element")
+    halves = [segments(design, name) for name in (summing, HALVES[summing])]
+    middle = halves[0][0].gate
+    for device, _ in halves:
+        if not device.gate == device.source == device.bulk == middle:
+            raise HandError(f"{device.name} does not have gate, source and well on {middle}")
+        if device.drain == middle:
+            raise HandError(f"{device.name} has its drain on the middle node {middle}")
+    return halves, halves[0][0].drain, middle, halves[1][0].drain
+
+
+def half_values(values, device, names):
+    """The operating-point entries of HALF for each segment of a half, source end first."""
+    return [dict(zip(HALF, needed(values, [probe(device, name, item) for item in HALF], "the operating point")))
+            for name in names]
+
+
+def terminal_vds(segment, name):
+    """Drain against source at the netlist's terminals, in V.
+
+    PSP prints |VDS| in the frame of the device after any interchange of source and drain (`sdint` -1),
+    with the signs of an NMOS (`ctype` -1 for a PMOS).
+    """
+    if segment["sdint"] not in (-1, 1) or segment["ctype"] not in (-1, 1):
+        raise HandError(f"{name} prints sdint {segment['sdint']:g} and ctype {segment['ctype']:g}, not -1 or 1")
+    if segment["vds"] < 0:
+        raise HandError(f"{name} prints a negative vds")
+    return segment["ctype"] * segment["sdint"] * segment["vds"]
+
+
+def tunnelling(half):
+    """The tunnelling conductance to the gate at the frame's drain and source of each segment, in S.
+
+    PSP prints the currents only, whose chords I/V fall short of the slopes as the voltage grows. The
+    chords of all ends off the gate are fitted as a + b |V|, the same overlaps lying at every end, and the
+    slope a + 2 b |V| is taken; with fewer than two voltages the chord stands.
+    """
+    ends = [(segment["igd"], segment["vgs"] - segment["vds"]) for segment in half] + \
+        [(segment["igs"], segment["vgs"]) for segment in half]
+    points = [(abs(voltage), abs(current / voltage)) for current, voltage in ends if abs(voltage) > 1e-9]
+    rise = 0.0
+    if len({round(voltage, 12) for voltage, _ in points}) > 1:
+        rise = np.polyfit([voltage for voltage, _ in points], [value for _, value in points], 1)[0]
+    slopes = [abs(current / voltage) + rise * abs(voltage) if abs(voltage) > 1e-9 else 0.0
+              for current, voltage in ends]
+    return list(zip(slopes[:len(half)], slopes[len(half):]))
+
+
+def half_network(half, name, frequency=0.0):
+    """Admittance in S of one half from its outer node to the middle node, and the share of each segment's
+    channel noise current that reaches the outer node when both are held, from a nodal solution of the
+    segments' entries. Above zero `frequency` each node also has the capacitance of the segment ends on it
+    (PSP's CAPACITANCE entries of each end, in the segment's own frame).
+
+    Gate and well lie on the middle node. In its own frame each segment carries gm, gmb and gds; its derivatives
+    also hold the tunnelling to the gate at the frame's drain, which they send to the frame's source, and
+    the junction at the netlist drain as a conductance from drain to source. Both are moved to the middle
+    node, and the tunnelling at the frame's source, the other junction and PSP_GMIN are added. Against a
+    small ac run of a half of one or three segments this held within 0.3 % up to 23 mV a half, and 1.3 %
+    at 50 mV.
+    """
+    count = len(half)
+    matrix = np.zeros((count + 1, count + 1), dtype=complex)  # node 0 the middle node, node count the outer node
+
+    def conductance(first, second, value):
+        matrix[first, first] += value
+        matrix[second, second] += value
+        matrix[first, second] -= value
+        matrix[second, first] -= value
+
+    frames = []
+    for index, (segment, (at_frame_drain, at_frame_source)) in enumerate(zip(half, tunnelling(half))):
+        terminal_vds(segment, name)
+        drain, source = index + 1, index
+        frame_drain, frame_source = (drain, source) if segment["sdint"] == 1 else (source, drain)
+        frames.append((frame_drain, frame_source))
+        channel = segment["gm"] + segment["gmb"] + segment["gds"]
+        matrix[frame_drain, frame_drain] += segment["gds"]
+        matrix[frame_drain, frame_source] -= channel
+        matrix[frame_source, frame_drain] -= segment["gds"]
+        matrix[frame_source, frame_source] += channel
+        conductance(drain, source, PSP_GMIN)
+        matrix[frame_source, frame_drain] += at_frame_drain
+        matrix[frame_source, frame_source] += at_frame_source
+        junctions = (abs(segment["gjd"]), abs(segment["gjs"]))
+        at_drain, at_source = junctions if segment["sdint"] == 1 else junctions[::-1]
+        conductance(drain, source, -at_drain)
+        matrix[drain, drain] += at_drain
+        matrix[source, source] += at_source
+        if frequency:
+            for node, end in ((frame_drain, "drain"), (frame_source, "source")):
+                matrix[node, node] += 2j * math.pi * frequency * sum(segment[item] for item in CAPACITANCE[end])
+
+    # Unit drive on the outer node, then a unit current across each segment with both ends held
+    inside = slice(1, count)
+    voltages = np.zeros(count + 1, dtype=complex)
+    voltages[count] = 1.0
+    if count > 1:
+        voltages[inside] = np.linalg.solve(matrix[inside, inside], -matrix[inside, count])
+    total = complex(matrix[count] @ voltages)
+    if not (math.isfinite(abs(total)) and total.real > 0):
+        raise HandError(f"{name} has a conductance of {total.real:g} S, which is not positive")
+    shares = []
+    for frame_drain, frame_source in frames:
+        injected = np.zeros(count + 1, dtype=complex)
+        injected[frame_drain], injected[frame_source] = -1.0, 1.0
+        held = np.zeros(count + 1, dtype=complex)
+        if count > 1:
+            held[inside] = np.linalg.solve(matrix[inside, inside], injected[inside])
+        shares.append(abs(injected[count] - matrix[count] @ held) ** 2)
+    return (total if frequency else total.real), shares
+
+
+def half_conductance(half, name):
+    """Small-signal conductance in S of one half seen from its outer node, the middle node held."""
+    return half_network(half, name)[0]
+
+
+def summing_offset(values, design):
+    """Summing-node common mode against vcm in mV, from the output common mode and the elements' drop.
+
+    Each summing node sits one element away from its feedback node, which the closed switches join to an
+    output, and the drop across the element is that of its feedback half less that of its summing half,
+    each the sum over its segments.
     """
     outp, outn, vcm = needed(values, ("v(outp)", "v(outn)", "v(vcm)"), "the operating point")
     drops = []
-    for element, pair in SIDES.items():
-        device, instance = single(design, element)
-        (vds,) = needed(values, [probe(device, instance, "vds")], "the operating point")
-        gate, pair_instance = single(design, pair)
-        current = sum(needed(values, [probe(gate, pair_instance, item) for item in ("igs", "igd", "igb")],
-                             "the operating point"))
-        if current == 0:
-            raise HandError(f"{pair} draws no gate current, so the sign of the drop on {element} is unknown")
-        drops.append(math.copysign(abs(vds), current))
+    for summing in HALVES:
+        halves, *_ = element(design, summing)
+        outer, inner = [sum(terminal_vds(segment, device.name) for segment in half_values(values, device, names))
+                        for device, names in reversed(halves)]
+        drops.append(outer - inner)
     return ((outp + outn) / 2 - vcm - sum(drops) / len(drops)) * 1e3
 
 
 def summing_offset_probes(design):
-    probes = ["v(outp)", "v(outn)", "v(vcm)"]
-    for element, pair in SIDES.items():
-        device, instance = single(design, element)
-        gate, pair_instance = single(design, pair)
-        probes.append(probe(device, instance, "vds"))
-        probes += [probe(gate, pair_instance, item) for item in ("igs", "igd", "igb")]
-    return probes
+    return ["v(outp)", "v(outn)", "v(vcm)"] + element_probes(design)
 
 
 def vsum_mv(context, clock=0):
@@ -106,36 +235,69 @@ def vsum_mv(context, clock=0):
 
 
 # HIGH-PASS CORNER
-def element_conductance(values, design, element):
-    """Small-signal conductance of one pseudo-resistor seen from the summing node, in S.
+def held(node, frequency):
+    """Admittance in S of the benches' hold from a node to vcm: HOLD and CHOKE in series, or none."""
+    return 1 / complex(HOLD, 2 * math.pi * frequency * CHOKE) if node in HELD else 0j
 
-    The summing node (drain) is a virtual ground. Source and well ride on the feedback node, and the gate
-    follows them through the element's own gate-to-well capacitance and the bias diodes, against the small
-    replica capacitance to vrs. Only the fraction of the swing that the gate misses adds gm to gds.
+
+def element_admittance(values, design, summing, frequency, hold_middle=True):
+    """Transfer admittance in S of one element from its feedback node to its summing node at `frequency`.
+
+    The halves are in series, and the benches' hold from the middle node to vcm draws its share of the
+    current away from the summing node. The summing node is a virtual ground, so its own hold carries no
+    signal. The halves' capacitances are left out: below 1 Hz they admit less than 1 % of their conductance.
     """
-    device, instance = single(design, element)
-    gds, gm, cgg, cgd = needed(values, [probe(device, instance, item) for item in ("gds", "gm", "cgg", "cgd")],
-                               "the operating point")
-    diodes = sum(needed(values, [probe(item, name, "cgg") for item, name in segments(design, DIODES[element])],
-                        "the operating point"))
-    replica, replica_instance = single(design, REPLICAS[element])
-    (held,) = needed(values, [probe(replica, replica_instance, "cgg")], "the operating point")
-    riding = cgg - cgd + diodes
-    total = riding + cgd + held
-    if not (gds > 0 and gm >= 0 and riding > 0 and total > 0):
-        raise HandError(f"{element} has a conductance or capacitance that is not positive")
-    return gds + (1 - riding / total) * gm
+    halves, _, middle, _ = element(design, summing)
+    inner, outer = [half_conductance(half_values(values, device, names), device.name) for device, names in halves]
+    return inner * outer / (inner + outer + (held(middle, frequency) if hold_middle else 0))
+
+
+def element_conductance(values, design, summing):
+    """Conductance in S of one element at the high-pass pole that its halves alone give.
+
+    The chokes of the benches' holds open them above a few uHz, so the pole is found without the hold and
+    the hold's share is then taken at that frequency.
+    """
+    pole = element_admittance(values, design, summing, 0.0, hold_middle=False).real / \
+        (2 * math.pi * feedback_capacitor(design, summing).value)
+    return element_admittance(values, design, summing, pole).real
 
 
 def element_probes(design):
     probes = []
-    for element in SIDES:
-        device, instance = single(design, element)
-        probes += [probe(device, instance, item) for item in ("gds", "gm", "cgg", "cgd")]
-        probes += [probe(item, name, "cgg") for item, name in segments(design, DIODES[element])]
-        replica, replica_instance = single(design, REPLICAS[element])
-        probes.append(probe(replica, replica_instance, "cgg"))
+    for summing in HALVES:
+        halves, *_ = element(design, summing)
+        probes += [probe(device, name, item) for device, names in halves for name in names for item in HALF]
     return probes
+
+
+def element_node_probes(design, summing):
+    _, node, middle, feedback = element(design, summing)
+    return [f"v(xdut.{name})" for name in (node, middle, feedback)] + ["v(vcm)"]
+
+
+def element_alone(context, values, design, summing):
+    """Transfer admittance in S of the element alone from a small ac run at ELEMENT_FREQUENCY, its nodes at
+    their printed levels, with the benches' hold on the middle node.
+
+    An inductor holds the middle node at its level for the operating point and leaves it free at
+    ELEMENT_FREQUENCY.
+    """
+    halves, _, middle, _ = element(design, summing)
+    node, level, feedback, vcm = needed(values, element_node_probes(design, summing), "the operating point")
+    lines = [f"* gilt element {summing} alone at its printed bias", f".include {context.header}",
+             f"vnode node 0 dc {node:.9g} ac 1", f"vfeedback feedback 0 dc {feedback:.9g}",
+             f"vlevel level 0 dc {level:.9g}", f"lmiddle level middle {ELEMENT_INDUCTANCE:g}"]
+    if middle in HELD:
+        lines += [f"vvcm vcm 0 dc {vcm:.9g}", f"rhold middle choke {HOLD:g}", f"lhold choke vcm {CHOKE:g}"]
+    for (device, _), outer in zip(halves, ("node", "feedback")):
+        lines += mos_lines(dataclasses.replace(device, drain=outer, gate="middle", source="middle", bulk="middle"))
+    name = f"hand_element_{summing}"
+    folder = run(context, name, lines + control(f"ac lin 1 {ELEMENT_FREQUENCY:g} {ELEMENT_FREQUENCY:g}",
+                                                "print real(i(vfeedback)) imag(i(vfeedback))"))
+    real, imaginary = needed(printed(folder, name), ["real(i(vfeedback))", "imag(i(vfeedback))"],
+                             "the element's ac run")
+    return complex(real, imaginary)
 
 
 def band_corner(pole, upper):
@@ -153,10 +315,20 @@ def band_corner(pole, upper):
     return pole * lowpass / upper
 
 
+def feedback_capacitor(design, summing):
+    """The feedback capacitor that the element of `summing` bridges."""
+    _, node, _, feedback = element(design, summing)
+    found = [capacitor for capacitor in design.capacitors if {capacitor.plus, capacitor.minus} == {node, feedback}]
+    if len(found) != 1:
+        raise HandError(f"{len(found)} capacitors join {node} and {feedback}, one is expected")
+    return found[0]
+
+
 def highpass_pole(values, design):
-    """1 / (2 pi R Cfb) in Hz, with R from the mean conductance of the two pseudo-resistors."""
-    conductance = sum(element_conductance(values, design, element) for element in SIDES) / len(SIDES)
-    return conductance / (2 * math.pi * capacitance(design, "CFBp"))
+    """1 / (2 pi R Cfb) in Hz, the mean over both sides, each element with the capacitor it bridges."""
+    poles = [element_conductance(values, design, summing) / (2 * math.pi * feedback_capacitor(design, summing).value)
+             for summing in HALVES]
+    return sum(poles) / len(poles)
 
 
 def fhp_hz(context, clock, upper):
@@ -200,10 +372,12 @@ def zin(context, clock=0):
     lines = preamble(context, f"gilt chopamp input impedance by transient, clk at {clock}")
     lines += supplies(context, clock=clock, inputs=False)
     lines += [f"vinp drive 0 dc {INPUT_LEVEL} sin({INPUT_LEVEL} {ZIN_AMPLITUDE:g} {ZIN_FREQUENCY:g})",
-              "vsense drive inp 0", f"vinn inn 0 {INPUT_LEVEL}", settled(context, clock)]
+              "vsense drive inp 0", f"vinn inn 0 {INPUT_LEVEL}", settled(context, clock), *hold()]
     name = f"hand_zin_{clock}"
     folder = run(context, name, lines + [".options method=gear"] + control(
-        f"tran {step:g} {ZIN_PERIODS * period:g} 0 {step:g}", "write zin.raw time v(inp) i(vsense)"), ("zin.raw",))
+        *state_probe(), f"tran {step:g} {ZIN_PERIODS * period:g} 0 {step:g}", "write zin.raw time v(inp) i(vsense)"),
+        ("zin.raw",))
+    designed(folder, name)
     plot = raw(folder, "zin.raw")[0]
     for vector in ("time", "v(inp)", "i(vsense)"):
         if vector not in plot:
@@ -217,43 +391,69 @@ def zin(context, clock=0):
 
 
 # COMMON-MODE LOOP
-def pin_load(frequency, admittance, at):
-    """Capacitance and resistance to ground of a feedback pin from its admittance, interpolated at `at` Hz."""
-    value = at_frequency(frequency, admittance, at)
-    conductance, susceptance = value.real, value.imag
-    if not (conductance > 0 and susceptance > 0 and math.isfinite(conductance)):
-        raise HandError(f"the feedback pin's admittance at {at:g} Hz is {value:g} S, not a lossy capacitance")
-    return susceptance / (2 * math.pi * at), 1 / conductance
-
-
-def open_common_mode(context, clock, name, load=()):
-    lines = preamble(context, f"gilt chopamp common-mode open-loop ac, clk at {clock}")
-    lines += supplies(context, clock=clock, feedback=False)
-    lines += ["xdut vdd 0 inp inn outp outn fbp fbn ibias clk rst vcm chopamp",
-              "lp outp fbp 1e12", "ln outn fbn 1e12", "vtp tp 0 dc 0 ac 0.5", "vtn tn 0 dc 0 ac 0.5",
-              "ctp tp fbp 1", "ctn tn fbn 1", *load, settled(context, clock)]
-    folder = run(context, name, lines + control(
-        "ac dec 40 1 1e7", "let ratio = -(v(outp) + v(outn)) / (v(fbp) + v(fbn))",
-        "let pin = -(i(vtp) + i(vtn)) / (v(fbp) + v(fbn))", "write loop.raw frequency ratio pin"), ("loop.raw",))
-    plot = raw(folder, "loop.raw")[0]
-    return plot["frequency"].real, plot
+def broken_sensing(context, design, injection):
+    """The context of a netlist copy in which the gates of the CMFB_SENSING devices have their own nodes, each
+    joined to its feedback pin by a voltage source and fed by a current source, of which the `injection` ones
+    carry the ac, and the pins' outputs by gate."""
+    text = Path(context.netlist).read_text()
+    outputs = {}
+    for name in CMFB_SENSING:
+        try:
+            device = design.device(name)
+        except KeyError:
+            raise HandError(f"the design has no {name}") from None
+        if device.gate not in PINS:
+            raise HandError(f"{name} senses {device.gate}, not a feedback pin")
+        outputs[device.gate] = PINS[device.gate]
+        for old, new in zip(mos_lines(device), mos_lines(dataclasses.replace(device, gate=f"{device.gate}_break"))):
+            if text.count(old + "\n") != 1:
+                raise HandError(f"{context.netlist} does not hold the line '{old}' once")
+            text = text.replace(old + "\n", new + "\n")
+    if sorted(outputs) != sorted(PINS):
+        raise HandError(f"{', '.join(CMFB_SENSING)} do not sense both feedback pins")
+    voltage, current = ("ac 1", "") if injection == "voltage" else ("", "ac 1")
+    sources = [line for pin in outputs for line in (f"vbreak{pin} {pin}_break {pin} dc 0 {voltage}",
+                                                    f"ibreak{pin} 0 {pin}_break dc 0 {current}")]
+    if text.count(".ends chopamp") != 1:
+        raise HandError(f"{context.netlist} does not end chopamp once")
+    text = text.replace(".ends chopamp", "\n".join(sources) + "\n.ends chopamp")
+    netlist = context.folder / "hand_cm_netlists" / f"{injection}.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(text)
+    return dataclasses.replace(context, netlist=netlist), outputs
 
 
 def common_mode_loop(context, clock=0):
-    """Common-mode crossover and phase margin from a plain open-loop ac.
+    """Common-mode crossover and phase margin by double injection at the gates of the CMFB's sensing devices.
 
-    The loop is opened by an inductor and driven through a capacitor, as in the differential open loop.
-    The first run takes the feedback pins' admittance at its crossover from the current through the
-    capacitors, and the second places it on each output, where the closed loop has it. Without that load
-    the crossover lies 1.3 % higher and the margin 2.6 deg higher at tt, 27 C.
+    The loop bench injects between the outputs and the feedback pins, whose load also holds the feedback
+    network; this breaks the loop inside the block, after the pins. A plain open loop at the pins, loaded
+    with their admittance, missed the loop bench's crossover by 3 to 17 %, and a double injection at the
+    tail part of the CMFB mirror by 5 %, as that device's gate-drain capacitance closes a second loop.
     """
-    frequency, plot = open_common_mode(context, clock, f"hand_cm_open_{clock}")
-    unloaded = crossover(frequency, plot["ratio"])
-    pin, resistance = pin_load(frequency, plot["pin"], unloaded.frequency)
-    load = [f"cpinp outp 0 {pin:.6g}", f"cpinn outn 0 {pin:.6g}",
-            f"rpinp outp 0 {resistance:.6g}", f"rpinn outn 0 {resistance:.6g}"]
-    frequency, plot = open_common_mode(context, clock, f"hand_cm_loaded_{clock}", load)
-    return crossover(frequency, plot["ratio"])
+    design = design_from_record()
+    ratios = {}
+    for injection in ("voltage", "current"):
+        broken, outputs = broken_sensing(context, design, injection)
+        name = f"hand_cm_{injection}_{clock}"
+        lines = preamble(broken, f"gilt chopamp common-mode loop gain at the CMFB inputs, {injection} injection, "
+                                 f"clk at {clock}")
+        lines += supplies(context, clock=clock) + [settled(context, clock), *hold()]
+        if injection == "voltage":
+            ratio = "let ratio = -({}) / ({})".format(" + ".join(f"v({output})" for output in outputs.values()),
+                                                      " + ".join(f"v(xdut.{pin}_break)" for pin in outputs))
+        else:
+            returned = " + ".join(f"i(v.xdut.vbreak{pin})" for pin in outputs)
+            ratio = f"let ratio = ({returned}) / ({len(outputs)} - ({returned}))"
+        folder = run(context, name, lines + control(*state_probe(), "ac dec 40 1 1e7", ratio,
+                                                    "write loop.raw frequency ratio"), ("loop.raw",))
+        designed(folder, name)
+        plot = raw(folder, "loop.raw")[0]
+        ratios[injection] = plot["ratio"]
+    try:
+        return crossover(plot["frequency"].real, loop_gain(ratios["voltage"], ratios["current"]))
+    except PostError as error:
+        raise HandError(f"common-mode loop at the CMFB inputs, clk at {clock}: {error}") from None
 
 
 # START-UP
@@ -295,9 +495,14 @@ def startup_us(context, waveform):
     body = [f"load {waveform}"]
     for side in ("p", "n"):
         band = f"error{side}={STARTUP_TOLERANCE:g} td={release:g}"
+        # An output that never leaves the band after the release settles at the release; ngspice finds no
+        # crossing there and reports an error, so the crossings are measured only past the band
         body += [f"meas tran final{side} avg v(out{side}) from={SETTLE - FINAL_WINDOW:g} to={SETTLE:g}",
                  f"let error{side} = abs(v(out{side}) - final{side})",
+                 f"meas tran peak{side} max error{side} from={release:g} to={SETTLE:g}",
+                 f"if peak{side} > {STARTUP_TOLERANCE:g}",
                  f"meas tran fall{side} when {band} fall=last", f"meas tran cross{side} when {band} cross=last",
+                 "else", f"let fall{side} = {release:g}", f"let cross{side} = {release:g}", "end",
                  f"print fall{side} cross{side}"]
     # Quit before batch mode looks for an analysis, which this deck does not hold, and reports an error
     body.append("quit")
