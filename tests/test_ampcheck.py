@@ -65,7 +65,7 @@ def test_margin_just_above_and_just_below_zero(margin, ok):
 def test_missing_device_value_fails():
     design = design_from_record()
     values = operating_point(design)
-    del values["@n.xdut.xm1p.nsg13_lv_nmos[vdss]"]
+    del values["@n.xdut.xm1p.nsg13_hv_nmos[vdss]"]
     with pytest.raises(CheckError, match="xm1p"):
         check.judge(values, budget_at(), design)
 
@@ -137,8 +137,9 @@ def test_listed_row_that_does_not_fail_is_stale():
 
 
 def test_committed_miss_list_reads():
+    # The second design has no listed miss of ampcheck, so the committed list holds its header only
     misses = check.listed_misses()
-    assert misses and all(point in {"tt 27", "ss 0", "ff 100"} for point, _ in misses)
+    assert isinstance(misses, dict) and all(point in {"tt 27", "ss 0", "ff 100"} for point, _ in misses)
 
 
 @pytest.mark.parametrize("text, match", [

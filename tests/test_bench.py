@@ -767,3 +767,32 @@ def test_release_level_outside_the_record_fails():
     time, waves = release_waves(0.0)
     with pytest.raises(bench.BenchError, match="does not hold"):
         bench.reset_level(time, waves, 3e-3)
+
+
+# THE END OF A CHOPPED RUN
+def chopped_waves(outputs, summing=0.76):
+    time = np.linspace(0.0, 3e-3, 3001)
+    vcm = np.full(time.size, 0.76)
+    return time, {"v(vcm)": vcm, "v(outp)": np.full(time.size, outputs), "v(outn)": np.full(time.size, outputs),
+                  "v(xdut.sp)": np.full(time.size, summing), "v(xdut.sn)": np.full(time.size, summing)}
+
+
+def test_chopped_run_ending_in_the_designed_state_passes():
+    time, waves = chopped_waves(0.75)
+    assert "the end of the chopped run" in bench.final_state(time, waves, 1e-4)
+
+
+@pytest.mark.parametrize("outputs, summing", [(0.0, 0.76), (0.76 - 0.041, 0.76), (0.76, 0.76 + 0.041)])
+def test_chopped_run_ending_outside_the_designed_state_fails(outputs, summing):
+    time, waves = chopped_waves(outputs, summing)
+    with pytest.raises(bench.BenchError, match="not the designed state"):
+        bench.final_state(time, waves, 1e-4)
+
+
+def test_chopped_record_shorter_than_a_period_or_without_vcm_fails():
+    time, waves = chopped_waves(0.75)
+    with pytest.raises(bench.BenchError, match="shorter"):
+        bench.final_state(time[:10], {name: wave[:10] for name, wave in waves.items()}, 1e-4)
+    del waves["v(vcm)"]
+    with pytest.raises(bench.BenchError, match="v\\(vcm\\)"):
+        bench.final_state(time, waves, 1e-4)

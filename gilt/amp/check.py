@@ -24,9 +24,10 @@ MISSES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "ampcheck_mis
 SETTLE = 5e-3              # s of transient after reset before the state is taken
 # F from every node to ground, tried in order while the settling run stops on a time step, as the benches do
 SHUNTS = (0.0, 1e-15, 1e-14, 1e-13)
-HOLD = 1e10                # ohm, noiseless, from each node of HELD to vcm
-CHOKE = 1e15               # H, in series with HOLD
-HELD = ("sp", "sn", "prp", "prn")
+HOLD = 1e10                # ohm, noiseless, across each pseudo-resistor part that HELD names
+CHOKE = 1e20               # H, in series with HOLD
+TRANSIENT_CHOKE = 1e15     # H, the same in a transient, where 1e20 H stops the run at its first steps
+HELD = {"sp": "fn", "sn": "fp", "prp": "fp", "prn": "fn"}   # node and the feedback node of its pseudo-resistor
 
 
 class CheckError(RuntimeError):
@@ -68,8 +69,8 @@ def settle(folder, corner, temp, netlist, design=None):
     """The settling run in folder/settle, again with the next of SHUNTS while it stops on a time step."""
     for index, cshunt in enumerate(SHUNTS):
         try:
-            return spice.run(spice.Job(Path(folder) / "settle", settle_deck(corner, temp, Path(netlist).resolve(), design,
-                                                                           cshunt), ("settle.raw",), "settle.sp"))
+            deck = settle_deck(corner, temp, Path(netlist).resolve(), design, cshunt)
+            return spice.run(spice.Job(Path(folder) / "settle", deck, ("settle.raw",), "settle.sp"))
         except spice.SpiceError as error:
             if not (spice.stopped(error) and index < len(SHUNTS) - 1):
                 raise
@@ -109,20 +110,23 @@ def instances(design):
     return names
 
 
-def hold():
-    """Noiseless 10 Gohm and a choke of 1e15 H in series from each node of HELD to vcm.
+def hold(choke=CHOKE):
+    """Noiseless 10 Gohm and a choke of 1e20 H in series across each pseudo-resistor, from the summing node
+    and from the middle node to the feedback node.
 
-    The pseudo-resistors leave the summing nodes and their own middle nodes with as little as 1e-15 S when
-    cold. From the settled state Newton then fails, gmin and source stepping fail, and the transient
-    fallback ends in the second DC state. At ss, 0 C .op converges with 10 Gohm on each node and not with
-    100 Gohm. The nodes would take hours to leave the level that reset gives them, so the resistors model
-    the amplifier after reset and not after an hour, and they hold the summing-node error near zero where
-    the pseudo-resistors conduct less. The choke opens them above 2 uHz, so the ac, loop and noise
-    analyses and the transients see the pseudo-resistors alone.
+    The pseudo-resistors leave these nodes with as little as 1e-15 S when cold. From the settled state
+    Newton then fails, gmin and source stepping fail, and the transient fallback ends in the second DC
+    state. At ss, 0 C .op converges with 10 Gohm and not with 100 Gohm. Placed across the element, the
+    resistors pull each node to the level the element itself pulls it to, so the DC state is the one the
+    circuit reaches in the seconds after reset. A hold to vcm instead pinned the summing nodes there while
+    the outputs sat 34 mV below it. The choke opens them at every frequency the benches sweep (1.6e-17 S at
+    0.1 mHz), so the ac, loop and noise analyses see the pseudo-resistors alone. A transient takes
+    TRANSIENT_CHOKE, which is as open over its milliseconds.
     """
     lines = []
-    for node in HELD:
-        lines += [f"rhold{node} xdut.{node} hold{node} {HOLD:g} noisy=0", f"lhold{node} hold{node} vcm {CHOKE:g}"]
+    for node, feedback in HELD.items():
+        lines += [f"rhold{node} xdut.{node} hold{node} {HOLD:g} noisy=0",
+                  f"lhold{node} hold{node} xdut.{feedback} {choke:g}"]
     return lines
 
 

@@ -15,7 +15,7 @@ TAIL_UNITS = 22               # 990 nA, 495 nA a side
 STAGE2_UNITS = 1              # 45 nA a side
 CMFB_UNITS = 1                # one tail shared by both sensing pairs
 CMFB_TAIL_UNITS = 4           # nominal share of the tail that the CMFB steers
-CMFB_MIRROR_RATIO = 6         # tail part against the CMFB diode, which carries half a unit
+CMFB_MIRROR_RATIO = 7         # tail part against the CMFB diode, which carries half a unit
 SIDE = TAIL_UNITS * UNIT / 2
 
 # CAPACITORS (cap_cmim, 1.5 fF/um2 plus 40 aF/um of edge)
@@ -41,7 +41,7 @@ CMFB_PAIR = (1.0, 1, 60.0)
 CMFB_FOLD = (2.0, 1, 4.0)     # PMOS mirror that folds the reference devices' current
 CMFB_MIRROR = (1.0, 1, 10.0)  # dense enough that the diode keeps a few UT of VDS when hot and fast
 NULLING = (1.0, 1, 60.0)      # PMOS in triode, near 1/gm of the second stage
-PSEUDO = (0.15, 1, 30.0)      # each half of an anti-series pseudo-resistor
+PSEUDO = (0.15, 1, 60.0)      # each half of an anti-series pseudo-resistor
 SWITCH_N = (1.0, 1, 0.13)
 SWITCH_P = (2.0, 1, 0.13)
 SUMMING_SWITCH_N = (1.0, 1, 0.45)   # thick oxide, so no tunnelling current reaches the summing node

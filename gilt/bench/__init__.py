@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from gilt import spice
-from gilt.amp.check import NODES, hold, instances, margins_of, nodeset, parse
+from gilt.amp.check import NODES, TRANSIENT_CHOKE, hold, instances, margins_of, nodeset, parse
 from gilt.benchpost import PostError
 from gilt.benchpost.chop import peak_to_peak, sine_amplitude, whole_periods, window_average
 from gilt.benchpost.loop import crossover, loop_gain
@@ -503,11 +503,13 @@ def chopped(context, source, name, length, step=1e-6, reset=True):
     settings of LADDER, in order; any other failure, or the last settings failing, fails the bench.
     Without reset, the run starts from the settled phase-A state with its summing nodes as they are,
     for the comparison of the two starts.
+    The run holds the summing nodes as the small-signal benches do, with the transient's choke, and
+    `final_state` judges its end.
     Returns the time, the differential output and the settings that completed.
     """
     half = 0.5 / CHOP
     lines = preamble(context, f"gilt chopamp chopped transient, {name}") + \
-        supplies(context, inputs=False) + source + [settled(context, 0), *hold()]
+        supplies(context, inputs=False) + source + [settled(context, 0), *hold(TRANSIENT_CHOKE)]
     replaced = ("vclk", "vrst") if reset else ("vclk",)
     lines = [line for line in lines if not line.startswith(replaced)]
     lines += [f"vclk clk 0 pulse(0 {context.vdd} 0 {CHOP_EDGE:g} {CHOP_EDGE:g} {half - CHOP_EDGE:g} {2 * half:g})"]
@@ -515,9 +517,27 @@ def chopped(context, source, name, length, step=1e-6, reset=True):
         lines += [f"vrst rst 0 pwl(0 {context.vdd} {RELEASE:g} {context.vdd} {RELEASE + CHOP_EDGE:g} 0)"]
     folder, settings = stopping(context, name, lines,
                                 lambda divide: f"tran {step / divide:g} {length:g} 0 {step / divide:g}",
-                                "write chop.raw time v(outp) v(outn) v(xdut.sp) v(xdut.sn)", "chop.raw", LADDER)
+                                "write chop.raw time v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(vcm)", "chop.raw", LADDER)
     plot = raw(folder, "chop.raw")[0]
-    return plot["time"].real, plot["v(outp)"].real - plot["v(outn)"].real, settings
+    time = plot["time"].real
+    final_state(time, {name: plot[name].real for name in STATE}, 2 * half)
+    return time, plot["v(outp)"].real - plot["v(outn)"].real, settings
+
+
+def final_state(time, waves, period):
+    """Fail unless the last whole chopper period of a chopped run averages to the designed state.
+
+    A run whose .op fell back to a transient, or that ends in the second DC state, would otherwise give an
+    offset near zero.
+    """
+    if time[-1] - time[0] < period:
+        raise BenchError(f"the chopped record is shorter than one chopper period ({period * 1e6:g} us)")
+    window = (time[-1] - period, time[-1])
+    try:
+        state = {name: window_average(time, waves[name], *window) for name in STATE}
+    except KeyError as error:
+        raise BenchError(f"the chopped record has no {error}") from None
+    return designed_state(state, "the end of the chopped run")
 
 
 def static_gain(context, notes=None):
