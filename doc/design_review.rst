@@ -13,7 +13,8 @@ lookup tables and the sizer at 80 random bias points off the grid against single
 the widest-first choice of R45 was found while writing the test of its warning. Rows R48 to R54 are the
 findings on the first design that led to the second, measured with decks kept outside the project and
 restated here with the second design's fix. Rows R55 to R62 were found while sizing the second design and
-taking it through the benches at all 15 points. A row whose part is not built yet names
+taking it through the benches at all 15 points, and rows R63 to R70 by one fresh review of the second
+design, which worked every case with its own ngspice decks on the netlist. A row whose part is not built yet names
 the stage that will cover it, and its rule is kept in the row until then.
 
 .. list-table::
@@ -461,8 +462,8 @@ the stage that will cover it, and its rule is kept in the row until then.
        static high-pass corner is 42 to 356 Hz at best, and a linear element within 50 mV fails at 11 of
        15 points.
      - high
-     - fixed: with the thick pair the pseudo-resistor rests near VDS = 0; the study finds its drop at 0.1
-       to 12.5 mV and its corner at 0.01 to 55 Hz.
+     - fixed: with the thick pair the pseudo-resistor rests near VDS = 0; with halves of 60 um the study
+       finds its drop at 0.2 to 12.6 mV and its corner at 0.01 to 33 Hz.
      - ``make study``; ``ac.fhp_hz`` at 15 points
    * - R50
      - The summing-node current adds 40 nV/rtHz at tt, 27 °C that the budget left out (77.8 nV/rtHz from
@@ -561,4 +562,65 @@ the stage that will cover it, and its rule is kept in the row until then.
      - fixed: every analysis prints the state it used and fails outside the designed state (outputs, summing
        nodes and feedback pins within 40 mV of ``vcm``) or on a failed ``.op``.
      - ``tests/test_bench.py``
+   * - R63
+     - The benches held the summing nodes to ``vcm`` through 10 Gohm, stronger than the pseudo-resistors
+       (6.7e12 ohm at tt, 27 °C), while the real element pulls them to the outputs, which the CMFB left 24 to
+       34 mV below ``vcm``. Without the hold the op bench failed its own state check at ss, 100 °C (outputs
+       41 mV low) and the tail's margin fell from 56 to 30 mV; with it, four of four mismatch seeds there
+       failed, because the hold opened the element's DC feedback.
+     - high
+     - fixed: the holds sit across each pseudo-resistor (summing and middle node to the feedback node), and
+       the CMFB mirror is 1:7, centred between the cold points and ff, 100 °C.
+     - the designed-state check of every bench at 15 points
+   * - R64
+     - With the hold, a plain ``.op`` without a guess landed in the designed state at tt, 27 °C and ss,
+       100 °C; without it, in the second DC state at tt, ss and ff, 100 °C. A test of one operating state
+       run with the hold could pass with no fix.
+     - high
+     - open for the next issue: its test of one state runs without the hold or with the hold across the
+       element.
+     - a plain ``.op`` at 15 points (next issue)
+   * - R65
+     - A 5 mV differential input moves the output common mode by −224 mV (8 mV: −344 mV, one output at
+       6 mV) with third harmonics of −46 and −31 dB at tt, 27 °C, because the CMFB's sensing pairs are in
+       weak inversion and linear over about ±70 mV; two tails did not help.
+     - medium
+     - open: average the outputs through matched elements before one sensing pair against ``vcm``.
+     - a swing bench at 3 and 8 mV (not written; ``gilt:bench:swing`` in ``signoff/pending``)
+   * - R66
+     - With one anti-series pair of 0.15 um by 30 um halves the high-pass corner reached 61.7 Hz at ff,
+       100 °C, against 32 Hz in the plan; the budget's element, scaled from a 1 um finger, read 1.8 times too
+       little conductance there.
+     - medium
+     - fixed: halves of 60 um (six 10 um segments); the study finds 33 Hz at ff, 100 °C. The budget's
+       scaling is kept, with its error written beside it.
+     - ``ac.fhp_hz`` at 15 points; ``make study``
+   * - R67
+     - The chop bench checked no state: its initial ``.op`` at ff, 0 °C fell back to a transient and the
+       outputs started at 1.06 to 1.19 V, and a sample ending with both outputs low would report an offset
+       near zero. Transients still stop on a time step at node ``ibias`` (the start-up at ss, 0 °C needs
+       10 fF).
+     - medium
+     - fixed for the state: the chop bench judges the mean of its last chopper period against the
+       designed state. The time-step stops are open (next issues).
+     - ``tests/test_bench.py`` (a run ending with the outputs low fails)
+   * - R68
+     - The input impedance is 4.5 to 14.4 Mohm against 1.06 Mohm by 1/(2π·f·Cin), because at 10 kHz the loop
+       no longer holds the summing node; a check against that hand figure (R12) would fail.
+     - low
+     - noted: ``zin_mohm`` is held against a transient with a 10 kHz sine at the same point instead.
+     - ``tests/test_bench_hand.py``
+   * - R69
+     - With a choke of 1e15 H the hold's admittance at 0.1 mHz was as large as the cold element's, so the
+       high-pass corner at ss, 0 °C (0.011 Hz) was partly the bench's.
+     - low
+     - fixed: 1e20 H in the small-signal benches; a transient keeps 1e15 H, because 1e20 H stops it at its
+       first steps.
+     - ``ac.fhp_hz`` at the cold points
+   * - R70
+     - The budget's summing-node current is exactly zero: the thick-oxide tables hold no gate current and
+       the reset switches' junction current is not counted.
+     - low
+     - noted: the study carries it (0.1 to 6.3 fA); its shot noise lies far under a nV/rtHz.
+     - ``make study``
 

@@ -170,9 +170,10 @@ def test_current_into_the_node_raises_it(design, parts, tmp_path):
     assert values["drop"] > 0 and values["summing_found"] == 1
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the pseudo-resistor halves in three 10 um segments the "
-                   "study's element noise at tt, 27 C is 2.14 times in power the estimate from the segments' own "
-                   "sid and gds at rest, which held within 3 % for one 30 um device; not explained yet")
+@pytest.mark.xfail(strict=True, reason="listed miss: with the pseudo-resistor halves in 10 um segments the "
+                   "study's element noise at tt, 27 C is not the estimate from the segments' own sid and gds at "
+                   "rest (2.14 times in power with 30 um halves), which held within 3 % for one 30 um device; not "
+                   "explained yet")
 def test_element_noise_against_one_half_at_rest(nominal, parts, tmp_path):
     """At rest each half's noise current divides equally between the two ends, so the element's is half of
     one half's. A half of segments in series passes each segment's noise current in the ratio of the
@@ -210,7 +211,7 @@ def test_pair_noise_against_the_operating_point(nominal, tmp_path, name):
     assert row["pair_flicker_nv"] == pytest.approx(flicker, rel=NOISE_LIMIT, abs=0)
 
 
-# FIGURES BY HAND
+# FIGURES FROM THEIR FORMULAS
 def printed_values(**changes):
     values = {name: 0.0 for name in study.PRINTED}
     values.update(summing_found=1.0, gate_current=-4e-12, switch_current=-1e-16, total_current=-4.0001e-12,

@@ -3,9 +3,9 @@
 gilt sizes weak-inversion analog circuits on IHP SG13G2. It characterises the kit's MOS devices in ngspice,
 sizes circuits from gm/ID lookup tables, writes their SPICE netlists and testbenches, and draws their layouts
 with klayout.db. Its first block is the fully differential chopper-stabilized biosignal amplifier `chopamp`
-of a battery-free UHF sensor tag. Today it sizes the whole amplifier and writes its netlist, and it draws the
-first central cells, the ABBA input pair `inpair` and the chopper `chopper`, and takes them through
-sign-off.
+of a battery-free UHF sensor tag. Today it sizes the whole amplifier (its second design, with a
+thick-oxide input pair) and writes its netlist, and it draws the first central cells, the ABBA input pair
+`inpair` and the chopper `chopper`, and takes them through sign-off.
 
 ## Set-up and running
 
@@ -35,7 +35,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | path | contents |
 |---|---|
 | `gilt/spice` | batch ngspice runs and the raw-file reader |
-| `gilt/lut` | gm/ID lookup tables, lookups, their cross-check and charts |
+| `gilt/lut` | gm/ID lookup tables of `sg13_lv_nmos`, `sg13_lv_pmos` and `sg13_hv_nmos`, lookups, their cross-check and charts |
 | `gilt/sizer` | the sizer and its `.op` check |
 | `gilt/amp` | amplifier device list, budgets, summing-node study, the netlist's operating-point check and the noise sum from the operating point |
 | `gilt/bench` | the testbenches that signoff runs, their figures, and a second calculation of each figure |
@@ -56,22 +56,21 @@ its name and the time, from which `.ci/run` prints the minutes of every step, an
 
 | step | minutes, 8 cores (measured) | minutes, 2 cores (estimated) |
 |---|---|---|
-| install | 0.9 | 0.9 |
-| lookup tables | 3.5 | 15 |
-| pytest (one process) | 7.3 | 7.3 |
-| lutcheck, opcheck, sizes | 0.5 | 1.0 |
-| ampcheck (one process) | 2.0 | 2.0 |
-| study | 0.1 | 0.1 |
-| signoff, with the benches at 15 points and the chop bench's 120 mismatch runs | 19.9 | 80 |
-| total | 34.2 | 106 |
+| install | 0.8 | 0.8 |
+| lookup tables (45, the thick-oxide NMOS added) | 4.6 | 17 |
+| pytest (one process) | 8.4 | 8.4 |
+| lutcheck, opcheck, sizes | 0.6 | 1.2 |
+| ampcheck (one process) | 2.1 | 2.1 |
+| study | 1.2 | 1.2 |
+| signoff, with the benches at 15 points and the chop bench's 120 mismatch runs | 21.6 | 86 |
+| total | 39.3 | 117 |
 
-The 8-core column is the CI run of commit 4b013a3 on a clean clone on this machine, with no other job
-running. pytest and ampcheck run one ngspice process at a time, so two cores do not slow them. The
-2-core column is not measured. For the tables it halves 30 CPU-minutes, 59 CPU-seconds (user time) a table
-as timed for four of them with `python -m gilt.lut.build` on this commit's deck, 25 % more than before the
-VDS axis was refined. For the cross-checks it halves the 1.4 CPU-minutes (user and system time) of
-`make lutcheck` with its 240 random points. For signoff it halves the 159 minutes that the ngspice runs of the CI run of commit 9eee2c5
-took one by one (from the times of each run folder's deck and log): 130 for the chop bench, 17 for ac, 7
-for startup, 4 for loop, 2 for noise and 0.5 for op. On two cores the whole would overrun the 60-minute
-limit of CI by far; the chop bench's 120 runs and their reruns on a time step (design review R25) take most
-of it.
+The 8-core column is the CI run of commit 1b89150 on a clean clone on this machine, with no other job
+running. pytest and ampcheck run one ngspice process at a time, so two cores do not slow them. The 2-core
+column is not measured. For the tables it halves 30 tables at 59 CPU-seconds (user time) and 15
+thick-oxide tables at 16 to 18 CPU-seconds each, as timed with `python -m gilt.lut.build` for single
+tables. For the cross-checks it doubles the 8-core minutes, and for the study, which runs two ngspice
+processes at a time, it keeps them. For signoff it takes four times the 8-core minutes, an upper bound
+for a step that kept eight cores busy. On two cores the whole would overrun the 60-minute limit of CI by
+far; the chop bench's 120 runs and their reruns on a time step (design review R25) take most of it, and
+measuring and cutting it is the next issue's.

@@ -2,8 +2,9 @@
 
 The benches of `chopamp` are Python drivers in `gilt.bench` that signoff runs as commands at every corner
 and temperature, with the netlist and model header it hands them. Each one settles the amplifier from a
-power-up with a reset pulse (5 ms of transient) and starts its DC solution from that state with
-`.nodeset`, because the amplifier also has a DC state with both outputs at ground (design review R16).
+power-up with a reset pulse (5 ms of transient, `rst` held for the first 1 ms) and starts its DC solution
+from that state with `.nodeset`, because the amplifier also has a DC state with both outputs at ground
+(design review R16).
 The `.nodeset` only guides the solver, so every DC solution is judged afterwards (see Designed state).
 Every bench prints `name = value` lines, and as comments the state of each DC solution it used. A bench
 that cannot make a figure (an ngspice error, a DC solution outside the designed state or taken from
@@ -17,7 +18,7 @@ giving no value.
 | ac | `.ac` 0.1 mHz to 1 MHz, `clk` low and high | `gain_db` (peak), `bw_hz`, `fhp_hz`, `zin_mohm` (one input to AC ground at 10 kHz, the other held) |
 | noise | `.noise` at 1 kHz, `clk` low and high | `vn1k_nv` |
 | loop | Middlebrook double injection at `fbp` and `fbn`, both phases | `pm_deg`, `ugf_hz`, `cm_pm_deg` |
-| startup | transient from a dead supply with reset | `startup_us` after the release of reset, to 1 mV |
+| startup | transient from a dead supply with reset | `startup_us` after the release of reset, to 1 mV; `release_mv`, the summing nodes against `vcm` as reset is released |
 | chop | `.ac` for the peak static gain, then a 3 ms transient at 10 kHz from reset, inputs shorted or at a DC input | `offset_uv`, `settle_uv`, `ripple_mvpp` |
 
 ## Designed state
@@ -56,6 +57,21 @@ stepping.
 The limits are taken against `vcm`, so a point with `vcm` collapsed to ground together with the outputs
 and summing nodes would pass. No such state has been seen, and the case is kept as a listed miss.
 
+The pseudo-resistors leave the summing nodes and their own middle nodes with as little as 1e-15 S when
+cold. From the settled state Newton then fails, and gmin stepping, source stepping and the transient
+fallback end in the second state (7 of 15 points of the second design before the change below). Every deck
+that solves `.op` therefore places a noiseless 10 Gohm resistor with a 1e20 H choke in series across each
+pseudo-resistor, from the summing node and from the middle node to the feedback node (`hold` in
+`gilt.amp.check`). At ss, 0 °C `.op` converges with 10 Gohm and not with 100 Gohm. Across the element the
+resistor pulls each node to the level the element itself pulls it to, so the state is the one the circuit
+reaches in the seconds after reset; the choke opens it at every frequency of the sweeps (1.6e-17 S at
+0.1 mHz). A hold to `vcm`, our first version, pinned the summing nodes there while the outputs sat 34 mV
+below it, and opened the element's DC feedback for mismatch samples (design review R63). A transient takes
+a choke of 1e15 H, because 1e20 H stops it at its first steps.
+
+The chop bench judges the mean of the last chopper period of its run in the same way, so a run that starts
+from a transient fallback or ends with both outputs at ground fails (design review R67).
+
 ## Operating point and sweeps
 
 The bias source of the benches hangs from `vdd` (`ib vdd ibias`), so −i(vdd) already holds the 45 nA bias
@@ -71,8 +87,8 @@ instead of 30).
 
 The AC sweep starts at 0.1 mHz, because the high-pass corner of the cold pseudo-resistors can lie far
 below 1 Hz. A sweep in which the gain stays within 3 dB of its peak down to its first point fails the
-bench, as one without an upper −3 dB point does. The lowest corner in the CI run of commit 7f15962 is
-14 Hz (tt, 0 °C).
+bench, as one without an upper −3 dB point does. The lowest corner in the CI run of commit 1b89150 is
+0.011 Hz (ss, 0 °C).
 
 ngspice reports no per-device noise for the kit's OSDI models, so the noise bench cannot list the largest
 contributors. The hand calculation below does.
@@ -84,8 +100,9 @@ on a time step. It takes the mean of the last 0.5 ms as the final state and fail
 designed state (see Designed state). The second DC state settles as quietly as the designed one, so a
 settling time alone does not tell them apart. `startup_us` is then the time after the release of reset
 from which both outputs stay within 1 mV of their final values. A record that ends before the release of
-reset fails. At ff, 100 °C the bench fails this way, with the output common mode 397 mV off `vcm`
-(the runaway of design review R19).
+reset fails. The bench also prints `release_mv`, the summing nodes' common mode against `vcm` at the start
+of the falling edge of `rst`, and fails beyond 5 mV, because a reset that leaves them short releases the
+pair off its bias and the pseudo-resistors take seconds to bring them back (design review R53, R56).
 
 ## Chopped transient
 
@@ -113,148 +130,100 @@ ran in the designed state. Across the samples that found the designed state, mis
 gain over 0.03 dB at 27 °C, 0.16 dB at 0 °C and 0.64 dB at 100 °C, so the offset at 100 °C carries an
 error of up to 7 % from the nominal gain.
 
-In the CI run of commit 7f15962, with the 2 um cascodes, all 120 runs of the chop bench completed: 92 with
-1 fF, 21 with 10 fF and 7 with 100 fF. The first attempt's figures (1 um cascodes, CI run of commit
-75d0aec) are in the last two columns.
+| point | offset_uv, 40 samples | mean | sigma | \|mean\| + 3σ | ripple_mvpp, largest | over 100 mVpp |
+|---|---|---|---|---|---|---|
+| tt, 0 °C | -7.4 to 8.8 (40) | 0.92 | 4.17 | 13.4 | 54.3 | 0 |
+| tt, 27 °C | -7.3 to 8.0 (40) | 0.92 | 4.05 | 13.1 | 48.9 | 0 |
+| tt, 100 °C | -6.8 to 7.8 (40) | 0.93 | 3.97 | 12.9 | 37.4 | 0 |
 
-| point | offset_uv, 40 samples | mean | sigma | \|mean\| + 3σ | ripple_mvpp, largest | over 100 mVpp | \|mean\| + 3σ, 1 um | sigma, 1 um |
-|---|---|---|---|---|---|---|---|---|
-| tt, 0 °C | −76.9 to 26.3 | 1.2 | 18.8 | 57.7 | 1030.4 | 5 | 103.5 | 32.3 |
-| tt, 27 °C | −30.0 to 29.3 | 3.3 | 15.7 | 50.5 | 108.2 | 1 | 117.0 | 36.4 |
-| tt, 100 °C | −26.0 to 25.8 | 2.6 | 13.6 | 43.4 | 151.5 | 4 | 103.1 | 32.0 |
+Figures from `signoff run signoff/chopamp.toml` in the CI run of commit 1b89150 (the second design). The
+offset row is met on the schematic with |mean| + 3σ of 13.4 uV (tt, 0 °C), against 57.7 uV for the first design
+(CI run of commit 7f15962), and no sample's ripple reaches the 100 mVpp goal. We did not split the second
+design's residual offset by device group; in the first design the cascodes, which sit outside `CHd` and
+`CHp`, gave most of it.
 
-signoff judged the offset row met on the schematic at 57.7 uV (tt, 0 °C). The ripple goal is missed. One
-sample at 0 °C (sample 17, −76.9 uV) swings 1030 mVpp, which is not the triangle of an offset and is not
-explained yet, and nine more lie between 100 and 152 mVpp. `settle_uv` lies within 8 uV of `offset_uv` at
-0 and 27 °C, but up to 52 uV away at 100 °C, where the leaky pseudo-resistors (design review R18) still
-move the summing nodes. By the plan's formula, π·GBW·Vos/fchop, 150 mVpp at 200 kHz of GBW takes about
-2.4 mV of offset at the pair. We did not check the waveforms of these samples for the triangle's shape.
-
-The two starts of one sample (`python -m gilt.bench chop --corner tt --temp 27 --seed N` and the same
-with `chop_phase_a`, which starts from the settled phase-A state with the pair's offset stored on the
-summing nodes), run on commit 7f15962:
-
-| seed | offset_uv from reset | offset_uv from phase A | difference | ripple_mvpp from reset | from phase A |
-|---|---|---|---|---|---|
-| 1 | 18.70 | 18.41 | 0.30 | 7.8 | 1.4 |
-| 2 | −0.83 | −0.45 | 0.38 | 94.6 | 0.3 |
-
-The two starts agree on the offset within 0.4 uV, so the stored offset does not hide the residual offset
-over 3 ms. They do not agree on the ripple. Our reading, not simulated apart, is that from phase A the
-summing nodes still hold the pair's offset, which cancels it before it is chopped. The reset start is the
-amplifier's real start. The long-term state (design review R15) lies somewhere between the two and is not
-simulated.
-
-`chop_gain` at tt, 27 °C gave 39.67 dB chopped against 40.02 dB static (`python -m gilt.bench chop_gain
---corner tt` on commit 7f15962, completed with the 1 fF shunt and the 0.5 us step).
+The two starts of one sample and `chop_gain` were compared on the first design (commit 7f15962): the reset
+start and the settled phase-A start agreed on the offset within 0.4 uV, and a 500 Hz sine gave 39.67 dB
+chopped against 40.02 dB static. `tests/test_bench.py` repeats the sine comparison at tt, 27 °C on every
+commit.
 
 ## Results on the schematic
 
-| point | idd (uA) | margin (mV) | vsum (mV) | gain (dB) | bw (Hz) | fhp (Hz) | zin (MΩ) | noise (nV/rtHz) | PM (°) | CM PM (°) | startup (us) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 0 °C | 1.403 | 10 | −102 | 40.5 | 1860 | 14 | 8.2 | 66 | 88 | 79 | 146 |
-| tt, 27 °C | 1.403 | 62 | −21 | 40.0 | 2014 | 127 | 9.0 | 78 | 84 | 74 | 156 |
-| tt, 100 °C | 1.415 | 38 | 32 | 42.6 | 3717 | 2608 | 17.7 | 235 | 19 | 61 | 2804 |
-| ss, 0 °C | 0.521 | −210 | −361 | none | none | none | none | 38658 | 33 | 203 | 210 |
-| ss, 27 °C | 1.417 | 62 | −51 | 40.0 | 1487 | 19 | 5.4 | 69 | 100 | 83 | 228 |
-| ss, 100 °C | 1.429 | 12 | 11 | 39.2 | 2438 | 1024 | 7.6 | 134 | 50 | 107 | 1270 |
-| ff, 0 °C | 1.374 | 58 | −37 | 40.1 | 2564 | 113 | 10.5 | 84 | 79 | 41 | 146 |
-| ff, 27 °C | 1.368 | 49 | 12 | 40.5 | 2865 | 791 | 12.6 | 122 | 57 | 39 | 159 |
-| ff, 100 °C | 1.129 | −183 | −291 | 2.6 | 73217 | 5356 | 11.1 | 1240 | none | none | none |
-| sf, 0 °C | 1.392 | 58 | −28 | 40.0 | 2229 | 63 | 9.7 | 67 | 83 | 59 | 112 |
-| sf, 27 °C | 1.391 | 52 | 3 | 40.2 | 2287 | 356 | 10.9 | 87 | 72 | 56 | 126 |
-| sf, 100 °C | 1.402 | 34 | 37 | 52.1 | 4348 | 3973 | 29.0 | 315 | 4 | 47 | 2674 |
-| fs, 0 °C | 0.672 | −197 | −284 | −11.4 | 3290 | 7514 | 12.2 | 5174 | none | none | 180 |
-| fs, 27 °C | 1.410 | 33 | −86 | 40.1 | 1785 | 21 | 7.3 | 76 | 92 | 100 | 190 |
-| fs, 100 °C | 1.427 | 37 | 32 | 40.2 | 3203 | 1759 | 11.0 | 186 | 33 | 79 | 2498 |
+| point | idd (uA) | margin (mV) | vsum (mV) | gain (dB) | bw (Hz) | fhp (Hz) | zin (MΩ) | noise (nV/rtHz) | PM (°) | CM PM (°) | startup (us) | release (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 0 °C | 1.445 | 34.9 | -9.5 | 39.57 | 2515 | 0.0678 | 7.6 | 63.6 | 88.3 | 72.9 | 0.0 | 0.00 |
+| tt, 27 °C | 1.447 | 39.9 | -7.1 | 39.57 | 2328 | 0.182 | 8.4 | 69.2 | 87.6 | 68.9 | 0.0 | 0.00 |
+| tt, 100 °C | 1.465 | 54.9 | 0.4 | 39.57 | 1957 | 8.05 | 11.4 | 85.0 | 85.0 | 54.6 | 0.0 | -0.00 |
+| ss, 0 °C | 1.451 | 29.8 | -17.5 | 39.58 | 1827 | 0.011 | 4.5 | 64.2 | 108.9 | 50.3 | 0.7 | -0.00 |
+| ss, 27 °C | 1.455 | 34.0 | -16.1 | 39.58 | 1728 | 0.0291 | 5.0 | 69.8 | 104.5 | 63.2 | 0.1 | -0.00 |
+| ss, 100 °C | 1.471 | 46.4 | -12.8 | 39.58 | 1543 | 3.16 | 7.0 | 85.3 | 94.6 | 99.8 | 0.0 | -0.00 |
+| ff, 0 °C | 1.426 | 40.5 | 0.8 | 39.56 | 3196 | 0.701 | 9.0 | 63.4 | 80.8 | 28.6 | 0.0 | -0.00 |
+| ff, 27 °C | 1.424 | 47.1 | 5.9 | 39.55 | 2884 | 1.99 | 10.2 | 69.2 | 80.9 | 27.9 | 0.0 | 0.00 |
+| ff, 100 °C | 1.461 | 8.9 | 28.6 | 39.56 | 2294 | 36.1 | 14.3 | 86.9 | 80.1 | 27.4 | 56.8 | -0.00 |
+| sf, 0 °C | 1.439 | 37.3 | -7.0 | 39.57 | 2700 | 0.199 | 8.6 | 64.3 | 84.1 | 50.5 | 0.0 | 0.00 |
+| sf, 27 °C | 1.441 | 43.0 | -3.6 | 39.57 | 2472 | 0.547 | 9.6 | 69.9 | 83.9 | 48.4 | 0.0 | 0.00 |
+| sf, 100 °C | 1.459 | 35.2 | 6.6 | 39.57 | 2022 | 15 | 13.3 | 86.3 | 82.5 | 39.6 | 27.5 | -0.00 |
+| fs, 0 °C | 1.447 | 32.5 | -11.3 | 39.58 | 2293 | 0.0255 | 6.2 | 62.9 | 95.1 | 94.1 | 0.0 | 0.00 |
+| fs, 27 °C | 1.450 | 36.9 | -9.7 | 39.57 | 2145 | 0.0728 | 6.8 | 68.5 | 93.3 | 92.6 | 0.0 | -0.00 |
+| fs, 100 °C | 1.470 | 52.1 | -2.4 | 39.57 | 1856 | 5.16 | 9.3 | 84.1 | 88.4 | 73.6 | 0.0 | -0.00 |
 
-Figures from `signoff run signoff/chopamp.toml` on the schematic in the CI run of commit 7f15962, the worst
-of the two clock phases (for the gain, the phase farther from 39.5 dB), and "none" where the run gave no
-value. The supply current holds at every point (1.429 uA at worst, ss, 100 °C). The patterns are:
+Figures from `signoff run signoff/chopamp.toml` on the schematic in the CI run of commit 1b89150, the
+worse of the two clock phases (for the gain, the phase farther from 39.5 dB). Every analysis ran in the
+designed state at all 15 points, and every row of the specification is met on the schematic. The patterns
+are:
 
-- At ss, 0 °C, fs, 0 °C and ff, 100 °C the DC solution lands in the second state with the outputs at ground
-  (design review R16, R20), so the other figures there describe that state. At ss, 0 °C the loop bench
-  finds crossovers between 11 and 18 Hz in that state, and the ac bench no upper −3 dB point. The start-up
-  transients at ss, 0 °C and fs, 0 °C end in the designed state, and the one at ff, 100 °C fails as
-  described above.
-- At 100 °C the pseudo-resistors conduct far more than the pair's leakage needs, so the static high-pass
-  corner reaches 1.0 to 4.0 kHz, the noise at 1 kHz reaches 134 to 315 nV/rtHz, the phase margin falls to
-  4 to 50° and the start-up takes 1.3 to 2.8 ms (design review R18, R22, R24).
-- At 27 °C and 0 °C in the designed state the gain, bandwidth and phase margin rows are met: gain 40.0 to
-  40.5 dB, bandwidth 1.5 to 2.9 kHz, phase margin 57 to 100°. The noise is 66 to 122 nV/rtHz (ff, 27 °C is
-  over).
-- The common-mode margin is 39 and 41° at ff, 27 °C and ff, 0 °C, under the 45° goal, and 56 to 100°
-  elsewhere in the designed state at 0 and 27 °C.
-- The start-up transient at fs, 27 °C needed the 1 fF shunt of the ladder (189.5 us). The others that
-  gave a value needed none.
+- The noise rises with temperature (62.9 to 69.9 nV/rtHz at 0 and 27 °C, 84.1 to 86.9 at 100 °C), where the
+  thick pair's gm/ID falls, and is nearly the same at every corner of one temperature.
+- The phase margin stays above 80°, because the loop crosses over at 1.5 to 2.6 kHz, far below the second
+  stage's pole. The common-mode loop crosses over near that pole, and its margin is 27 to 29° at ff.
+- The summing nodes follow the outputs, which the CMFB leaves 17.5 mV under `vcm` at ss, 0 °C and 28.6 mV
+  over it at ff, 100 °C.
+- The start-up takes 0 us at 13 points, because the reset leaves both outputs within 1 mV of their final
+  values, and 27.5 and 56.8 us at sf and ff, 100 °C. `release_mv` is under 0.01 mV at every point.
 
-Against the first attempt's 1 um cascodes (CI run of commit 75d0aec) most figures moved by a few percent.
-The smallest margins moved most: from 31 to 12 mV at ss, 100 °C, from 20 to 38 mV at tt, 100 °C and from
-35 to 49 mV at ff, 27 °C. Against the CI run of commit 85f241d the supply current fell by the 45 nA that
-the op bench no longer counts twice, the phase margin fell by about 1°, and the common-mode margin fell by
-5 to 8° (80 to 74° at tt, 27 °C) with the sign of the loop bench's current injection turned (see below).
-ss, 27 °C and ss, 100 °C, which gave no crossover in that run, now give a phase margin (100 and 50°) and a
-common-mode margin (83 and 107°).
+The first design's figures at the same points, with the second DC state at ss, 0 °C, fs, 0 °C and ff,
+100 °C and a high-pass corner of 1 to 4 kHz at 100 °C, are in the CI run of commit 7f15962.
 
 ## Cross-checks
 
 Each kind of figure is held against a second calculation at tt, 27 °C, in `tests/test_bench.py`,
-`tests/test_bench_hand.py` and `tests/test_noisecalc.py`. The bench column is from the CI run of commit
-7f15962. The second calculations are the same functions as the tests, run on that commit with
-`gilt.bench.hand` and `python -m gilt.amp.noisecalc`, and `ripple_mvpp` with the planted offset of
-`tests/test_bench.py`. Where two values are given they are phases A and B, and a single value is phase A.
+`tests/test_bench_hand.py` and `tests/test_noisecalc.py`, which CI runs on every commit. The second
+calculations follow the second design (the anti-series pseudo-resistors solved segment by segment from the
+operating point, each half in PSP's own source and drain frame).
 
-| figure | bench | second calculation | held within |
-|---|---|---|---|
-| `idd_ua` | 1.403 uA | 1.402 uA, the drain currents of the 17 MOS instances on `vdd` in the same `.op` plus the 45 nA source | 10 nA |
-| `vsum_mv` | −20.90 mV | −20.90 mV, the output common mode less the pseudo-resistors' drop in the `.op` | 0.02 mV |
-| `gain_db` | 40.02 dB | 40.6 dB from Cin/Cfb | 1 dB |
-| `bw_hz` | 2014 Hz | 1820 Hz from β·gm1/(2π·Cc) in the budget | 25 % |
-| `fhp_hz` | 123.6 and 126.9 Hz | 123.0 and 126.0 Hz from 1/(2π·R·Cfb), with R from the element's `.op` conductance, read against the measured upper corner | 3 % |
-| `zin_mohm` | 9.001 and 9.001 MΩ | 9.001 and 9.001 MΩ from a 0.1 mV, 10 kHz sine in a transient | 2 % |
-| `vn1k_nv` | 77.84 and 78.01 | 77.59 and 77.76 summed from the `.op` | 3 % |
-| `pm_deg`, `ugf_hz` | 83.7° at 1825 Hz | 84.2° at 1829 Hz from a plain open-loop `.ac`, the loop opened by an inductor | 3°, 5 % |
-| `cm_pm_deg` | 74.3° at 11.66 kHz | 74.6° at 11.67 kHz from the same open loop in common mode, with the feedback pins' load placed on the outputs | 1.5°, 2 % |
-| `startup_us` | 156.5 us | 156.2 us from ngspice's `meas` on the bench's own waveform | 1.5 us |
-| `offset_uv`, `settle_uv` | 49.745 and 49.743 uV with 50 uV applied | the 50 uV applied | 2.5 uV |
-| `ripple_mvpp` | 51.9 mVpp with 1 mV planted on M1p | 68.1 mVpp, π·GBW·Vos/fchop at a GBW of 217 kHz | 0.6 to 1.0 times |
+| figure | second calculation | held within |
+|---|---|---|
+| `idd_ua` | the drain currents of every MOS instance on `vdd` in the same `.op`, the 45 nA source included | 10 nA |
+| `vsum_mv` | the output common mode less the pseudo-resistors' drop, summed over their segments | 0.002 mV |
+| `gain_db` | Cin/Cfb | 1 dB |
+| `bw_hz` | β·gm1/(2π·Cc) in the budget | 25 % |
+| `fhp_hz` | the element's conductance from the operating point, the two halves in series, read against the measured upper corner | 1 % (a listed miss, see below) |
+| `zin_mohm` | a 0.1 mV, 10 kHz sine in a transient | 2 % |
+| `vn1k_nv` | the noise summed from the operating point (`python -m gilt.amp.noisecalc`) | 0.75 % |
+| `pm_deg`, `ugf_hz` | a plain open-loop `.ac`, the loop opened by an inductor | 3°, 5 % |
+| `cm_pm_deg` | a double injection at the CMFB's sensing gates, in a copy of the netlist | 0.5°, 1 % |
+| `startup_us` | ngspice's `meas` on the bench's own waveform | 1.5 us |
+| `offset_uv`, `settle_uv` | a 50 uV differential DC input | 2.5 uV |
+| `ripple_mvpp` | π·GBW·Vos/fchop with a planted 1 mV offset | 0.6 to 1.0 times |
 
-The 50 uV and the planted offset are not in the CI run. They come from `python -m gilt.bench chop --corner tt
---dc 50e-6` and the test's planted source, run on commit 7f15962. With the inputs shorted the nominal
-amplifier gives −0.00014 uV (`offset_uv`) and 0.00003 uV (`settle_uv`), so the bench returns the applied
-input within 0.3 uV. Dividing by twice the gain would give 25 uV, and by the gain in dB 124 uV. The planted
-offset is chopped away (0.009 uV), while its triangle shows at 0.76 times the formula's height. Our reading,
-not simulated apart, is that the nulling resistor's step at each clock edge and the loop's own feedback make
-it smaller.
+With the pseudo-resistor halves at 60 um (six segments) the element's conductance from the operating point
+lies 1.1 to 1.4 % off the bench's high-pass corner and off the element's own ac run, over the 1 % set when
+the halves were 30 um; the wrong orientation of a half or a missing hold still misses by 20 to 50 %. The
+three cases are listed misses of `tests/test_bench_hand.py`.
 
-The noise calculation takes gm, `sid` and `sfl` of every device from the operating point, refers them to
-the input through the capacitive divider, and adds the noise of the currents into the summing nodes. It
-leaves out the tail, CMFB and bias lines, which move both halves alike, the second stage, which the first
-stage's gain divides, the feedback switches, whose noise Cfb/Cin scales down, and the noise of the
-pseudo-resistors' gate bias, which their gate capacitance filters. At tt, 27 °C, phase A, the groups are:
+The common-mode loop was first held against an open loop at the feedback pins with their load placed on
+the outputs. On the second design that missed the loop bench's crossover by 3 to 17 %, and breaking the
+loop at the CMFB's tail mirror missed by 5 %, because that device's gate-drain capacitance closes a second
+loop. The double injection at the sensing gates agreed within 0.1° on the working tree of this issue.
 
-| group | nV/rtHz |
-|---|---|
-| input pair, thermal | 44.2 |
-| PMOS sources | 42.1 |
-| summing node, pseudo-resistors | 36.2 |
-| input pair, 1/f | 25.0 |
-| summing node, pair's gate current | 17.4 |
-| input chopper | 7.7 |
-| NMOS cascodes | 1.7 |
-| PMOS cascodes, reset switches | 0.2 each |
-| total | 77.6 |
+The noise sum takes gm, `sid` and `sfl` of every device from the operating point, refers them to the input
+through the capacitive divider with the pair's overlap capacitance, which PSP's `cgg` leaves out (about
+11 % of the thick pair's gate capacitance), and adds the noise of every current into the summing nodes and
+of the pseudo-resistors, split between their halves by a nodal solution at 1 kHz. It leaves out the tail,
+CMFB and bias lines, which move both halves alike, and the second stage, about 0.3 % of the power at tt,
+27 °C. The sum at 1 kHz is 68.95 nV/rtHz at tt, 27 °C and 84.90 at ss, 100 °C (`python -m
+gilt.amp.noisecalc` on commit 1b89150), against 69.2 and 85.3 from the noise bench in the CI run of that
+commit. At tt, 27 °C the input pair's thermal noise is 42 % of the power, the PMOS sources 29 %, the pair's
+1/f noise 27 % and the input chopper 1 %.
 
-The summing-node terms are what the budget misses (see doc/amplifier.md). The channel noise `sid` of
-`MRAp` is 4.55 times 2qI of its 4.04 pA net current (4.49 times for `MRAn`). Its drop is only 22.3 mV, so
-current flows both ways in the channel, and for an ideal weak-inversion channel that alone would give
-coth(VDS/2UT) = 2.46 times. The model gives more than that. These figures take `sid` from the `.op` of the
-noise calculation and the current and drop from the op bench's `op.log`, both at tt, 27 °C, phase A, on
-commit 7f15962.
-
-The supply current is held within 10 nA, so the 45 nA bias input counted twice, as the op bench did
-before, fails the test. The CI run of commit 85f241d reported 1.448 uA at tt, 27 °C, where the circuit
-draws 1.403 uA.
-
-The paper's 1.06 MΩ is the virtual-ground figure. Our per-input figure is larger because the loop gain at
-10 kHz is below one, so the summing node does not stay still.
+The supply current is held within 10 nA, so the 45 nA bias input counted twice fails the test.

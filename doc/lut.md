@@ -54,7 +54,7 @@ difference's own error near 3 %. Near the knee, where the slope changes fast, an
 
 ## The thick-oxide NMOS
 
-`sg13_hv_nmos` is the amplifier's input pair (8 fingers of 10 um by 10 um, 400 to 520 nA a side, VDS 0.1 to
+`sg13_hv_nmos` is the amplifier's input pair (20 fingers of 10 um by 4 um, 495 nA a side, VDS 0.1 to
 0.4 V, VSB 0.15 to 0.35 V). Its shortest L, 0.45 um, is the kit's rule Gat.a3 for the 3.3 V NFET, and
 ngspice names the model instance inside the kit's subcircuit `nsg13_hv_nmos`, as for the thin-oxide
 devices. The grid is kept lean because the tables are the largest fixed cost of CI. There are no stacks.
