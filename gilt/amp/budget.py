@@ -188,7 +188,8 @@ def evaluate(design, point, load_pf=1.0):
     terms["summing-node current"] = 2 * (1 + PMOS_NOISE_FACTOR) * 2 * CHARGE * abs(gate_current) / (
         2 * math.pi * FREQUENCY * cin) ** 2
     # With no current to carry the pseudo-resistor rests at VDS = 0 and gives 4kTg. Its 0.15 um width is not
-    # characterised, so g is scaled by W/L from a 1 um finger of the 40 um stack, the nearest on the grid
+    # characterised, so g is scaled by W/L from a 1 um finger of the 40 um stack. At ff, 100 C this reads
+    # about half the conductance that the study measures on the element itself
     pseudo = d("MRAp")
     rest = lookup(pseudo.model, point.corner, point.temp, 1.0, ELEMENT_REFERENCE, 0.0, 0.0, vgs=0.0,
                   directory=LUT_DIR)
