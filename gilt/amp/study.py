@@ -83,6 +83,14 @@ def terminals(device):
     return (device.drain, device.gate, device.source, device.bulk)
 
 
+def other_end(device, end, where):
+    """The one terminal of a pseudo-resistor half that is not `end`; the others must share one node."""
+    others = {terminal for terminal in terminals(device) if terminal != end}
+    if len(others) != 1:
+        raise StudyError(f"{device.name} should have gate, well and one diffusion {where}")
+    return others.pop()
+
+
 def pmos_in_vdd_well(devices, nodes=SUMMING_NODES):
     """Names of the PMOS devices with a terminal on a summing node and their well on vdd."""
     return [device.name for device in devices
@@ -109,20 +117,14 @@ def summing_parts(design, node=NODE):
         raise StudyError(f"the summing node {node} should hold one pseudo-resistor half and a reset switch "
                          f"with a PMOS, found {[device.name for device in diffusions]}")
     summing = summing[0]
-    middle = {terminal for terminal in terminals(summing) if terminal != node}
-    if len(middle) != 1:
-        raise StudyError(f"{summing.name} should have gate, well and one diffusion on one middle node")
-    middle = middle.pop()
+    middle = other_end(summing, node, "on one middle node")
     feedback = [device for device in design.devices if device is not summing and middle in terminals(device)
                 and device.role.startswith("pseudo-resistor")]
     if len(feedback) != 1:
         raise StudyError(f"the middle node {middle} should reach one feedback half, found "
                          f"{[device.name for device in feedback]}")
     feedback = feedback[0]
-    outer = {terminal for terminal in terminals(feedback) if terminal != middle}
-    if len(outer) != 1:
-        raise StudyError(f"{feedback.name} should have gate, well and one diffusion on {middle}")
-    outer = outer.pop()
+    outer = other_end(feedback, middle, f"on {middle}")
     plates = [capacitor for capacitor in design.capacitors if capacitor.role == "feedback capacitor"
               and {capacitor.plus, capacitor.minus} == {node, outer}]
     if not plates:
