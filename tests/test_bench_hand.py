@@ -123,8 +123,9 @@ def test_element_conductance_of_two_halves_and_a_hold(design, monkeypatch):
     monkeypatch.setattr(hand, "CHOKE", 0.0)
     monkeypatch.setattr(hand, "HELD", ("prp",))
     values = element_values(design)
-    # 1 and 3 pS in series with 1 pS from the middle node to vcm: 3 / 5 pS, and 3 / 4 pS without the hold
-    assert hand.element_conductance(values, design, "MRAp") == pytest.approx(0.6e-12, rel=1e-9)
+    # 1 pS in series with 3 pS, across which the hold puts 1 pS from the middle to the feedback node:
+    # 1 x 4 / 5 pS, and 3 / 4 pS without the hold; a hold to vcm would give 3 / 5 pS
+    assert hand.element_conductance(values, design, "MRAp") == pytest.approx(0.8e-12, rel=1e-9)
     assert hand.element_conductance(values, design, "MRAn") == pytest.approx(0.75e-12, rel=1e-9)
 
 
@@ -133,11 +134,23 @@ def test_element_behind_a_choked_hold(design, monkeypatch):
     monkeypatch.setattr(hand, "CHOKE", 1e15)
     monkeypatch.setattr(hand, "HELD", ("prp",))
     values = element_values(design)
-    # 100 pS at DC take all but 0.029 pS; at the pole (0.85 Hz) the choke leaves 3 / 4 pS
-    assert hand.element_admittance(values, design, "MRAp", 0.0).real == pytest.approx(3e-24 / 104e-12, rel=1e-9)
+    # 100 pS at DC across the feedback half leave the summing half, 1 x 103 / 104 pS; at the pole (0.85 Hz)
+    # the choke leaves 3 / 4 pS
+    assert hand.element_admittance(values, design, "MRAp", 0.0).real == \
+        pytest.approx(1e-12 * 103e-12 / 104e-12, rel=1e-9)
     assert hand.element_conductance(values, design, "MRAp") == pytest.approx(0.75e-12, rel=1e-5)
     held = 1 / complex(1e10, 2 * math.pi * 1e-3 * 1e15)
-    assert hand.element_admittance(values, design, "MRAp", 1e-3) == pytest.approx(3e-24 / (4e-12 + held), rel=1e-9)
+    assert hand.element_admittance(values, design, "MRAp", 1e-3) == \
+        pytest.approx(1e-12 * (3e-12 + held) / (4e-12 + held), rel=1e-9)
+
+
+def test_hold_on_the_summing_node_lies_across_the_element(design, monkeypatch):
+    monkeypatch.setattr(hand, "HOLD", 1e12)
+    monkeypatch.setattr(hand, "CHOKE", 0.0)
+    monkeypatch.setattr(hand, "HELD", ("sn",))
+    values = element_values(design)
+    # MRAp's summing node is sn: 3 / 4 pS of the halves and 1 pS beside them
+    assert hand.element_admittance(values, design, "MRAp", 1.0).real == pytest.approx(1.75e-12, rel=1e-9)
 
 
 @pytest.mark.parametrize("halves", [(1.0, 3.0), (3.0, 1.0)])

@@ -236,20 +236,24 @@ def vsum_mv(context, clock=0):
 
 # HIGH-PASS CORNER
 def held(node, frequency):
-    """Admittance in S of the benches' hold from a node to vcm: HOLD and CHOKE in series, or none."""
+    """Admittance in S of the benches' hold on a node (HOLD and CHOKE in series), or none.
+
+    The benches place it across the pseudo-resistor, from the node to the element's feedback node.
+    """
     return 1 / complex(HOLD, 2 * math.pi * frequency * CHOKE) if node in HELD else 0j
 
 
-def element_admittance(values, design, summing, frequency, hold_middle=True):
+def element_admittance(values, design, summing, frequency, holds=True):
     """Transfer admittance in S of one element from its feedback node to its summing node at `frequency`.
 
-    The halves are in series, and the benches' hold from the middle node to vcm draws its share of the
-    current away from the summing node. The summing node is a virtual ground, so its own hold carries no
-    signal. The halves' capacitances are left out: below 1 Hz they admit less than 1 % of their conductance.
+    The halves are in series. The benches' hold from the middle node to the feedback node lies across the
+    feedback half, and the one from the summing node to the feedback node across the whole element. The
+    halves' capacitances are left out: below 1 Hz they admit less than 1 % of their conductance.
     """
-    halves, _, middle, _ = element(design, summing)
+    halves, node, middle, _ = element(design, summing)
     inner, outer = [half_conductance(half_values(values, device, names), device.name) for device, names in halves]
-    return inner * outer / (inner + outer + (held(middle, frequency) if hold_middle else 0))
+    across = held(middle, frequency) if holds else 0
+    return inner * (outer + across) / (inner + outer + across) + (held(node, frequency) if holds else 0)
 
 
 def element_conductance(values, design, summing):
@@ -258,7 +262,7 @@ def element_conductance(values, design, summing):
     The chokes of the benches' holds open them above a few uHz, so the pole is found without the hold and
     the hold's share is then taken at that frequency.
     """
-    pole = element_admittance(values, design, summing, 0.0, hold_middle=False).real / \
+    pole = element_admittance(values, design, summing, 0.0, holds=False).real / \
         (2 * math.pi * feedback_capacitor(design, summing).value)
     return element_admittance(values, design, summing, pole).real
 
@@ -278,18 +282,20 @@ def element_node_probes(design, summing):
 
 def element_alone(context, values, design, summing):
     """Transfer admittance in S of the element alone from a small ac run at ELEMENT_FREQUENCY, its nodes at
-    their printed levels, with the benches' hold on the middle node.
+    their printed levels, with the benches' holds across the feedback half and the whole element.
 
     An inductor holds the middle node at its level for the operating point and leaves it free at
     ELEMENT_FREQUENCY.
     """
-    halves, _, middle, _ = element(design, summing)
-    node, level, feedback, vcm = needed(values, element_node_probes(design, summing), "the operating point")
+    halves, summing_node, middle, _ = element(design, summing)
+    node, level, feedback, _ = needed(values, element_node_probes(design, summing), "the operating point")
     lines = [f"* gilt element {summing} alone at its printed bias", f".include {context.header}",
              f"vnode node 0 dc {node:.9g} ac 1", f"vfeedback feedback 0 dc {feedback:.9g}",
              f"vlevel level 0 dc {level:.9g}", f"lmiddle level middle {ELEMENT_INDUCTANCE:g}"]
     if middle in HELD:
-        lines += [f"vvcm vcm 0 dc {vcm:.9g}", f"rhold middle choke {HOLD:g}", f"lhold choke vcm {CHOKE:g}"]
+        lines += [f"rhold middle choke {HOLD:g}", f"lhold choke feedback {CHOKE:g}"]
+    if summing_node in HELD:
+        lines += [f"rholdnode node chokenode {HOLD:g}", f"lholdnode chokenode feedback {CHOKE:g}"]
     for (device, _), outer in zip(halves, ("node", "feedback")):
         lines += mos_lines(dataclasses.replace(device, drain=outer, gate="middle", source="middle", bulk="middle"))
     name = f"hand_element_{summing}"
