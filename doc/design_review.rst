@@ -623,4 +623,9 @@ the stage that will cover it, and its rule is kept in the row until then.
      - low
      - noted: the study carries it (0.1 to 6.3 fA); its shot noise lies far under a nV/rtHz.
      - ``make study``
-
+   * - R71
+     - The documents took ``inpair`` for the amplifier's pair, stated no output load behind the margins and
+       left the common-mode step of R21 out of the open items.
+     - low
+     - fixed in README and the notes.
+     - none (documents)

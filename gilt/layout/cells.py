@@ -1,4 +1,4 @@
-"""The amplifier's first central cells: the ABBA input pair and one chopper."""
+"""The chopper of the amplifier and a provisional thin-oxide ABBA pair that the amplifier does not use."""
 
 from gilt.layout import tech
 from gilt.layout.draw import Canvas, LayoutError, vias

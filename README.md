@@ -4,8 +4,9 @@ gilt sizes weak-inversion analog circuits on IHP SG13G2. It characterises the ki
 sizes circuits from gm/ID lookup tables, writes their SPICE netlists and testbenches, and draws their layouts
 with klayout.db. Its first block is the fully differential chopper-stabilized biosignal amplifier `chopamp`
 of a battery-free UHF sensor tag. Today it sizes the whole amplifier (its second design, with a
-thick-oxide input pair) and writes its netlist, and it draws the first central cells, the ABBA input pair
-`inpair` and the chopper `chopper`, and takes them through sign-off.
+thick-oxide input pair) and writes its netlist, and it draws two cells and takes them through sign-off:
+the chopper `chopper`, which `chopamp` instantiates four times, and a provisional thin-oxide ABBA pair
+`inpair`, which `chopamp` does not use.
 
 ## Set-up and running
 

@@ -237,5 +237,6 @@ left for the next turn.
 - A differential input of a few mV pulls the output common mode down by hundreds of mV, because the CMFB's
   sensing pairs are linear over about ±70 mV (design review R65).
 - `rst` must be held for 1 ms; a `vcm` that charges the summing nodes faster is open (design review R56).
-- The second DC state is still there; the benches start from a settled state, hold the pseudo-resistors
-  with noiseless 10 Gohm across them so that `.op` converges, and fail in any other state.
+- The second DC state is still there. A falling common-mode step of the inputs can put the amplifier into
+  it, and only `rst` brings it back (design review R21). The benches start from a settled state, hold the
+  pseudo-resistors with noiseless 10 Gohm across them so that `.op` converges, and fail in any other state.

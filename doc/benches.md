@@ -75,7 +75,8 @@ from a transient fallback or ends with both outputs at ground fails (design revi
 ## Operating point and sweeps
 
 The bias source of the benches hangs from `vdd` (`ib vdd ibias`), so −i(vdd) already holds the 45 nA bias
-input that the supply row counts, and the op bench reports −i(vdd) with nothing added.
+input that the supply row counts, and the op bench reports −i(vdd) with nothing added. Every bench loads
+each output with 1 pF to ground, and every figure of the benches holds for that load.
 
 The settled state is cached in `build/settle` for the other benches of the same point. Its key is a hash
 of every attempt's whole deck with the netlist, header and other included files read in, of the kit's
