@@ -4,8 +4,8 @@ The chopper is the first cell of `chopamp` drawn by gilt. `inpair` is a provisio
 the architecture's first budget and is not instantiated in `chopamp`, whose pair (M1p, M1n) is
 `sg13_hv_nmos`, 20 fingers of 10 um by 4 um a side at 495 nA, and is not drawn yet. Both cells are generated
 by `gilt.layout` from `design/cells.sizes.json` and their schematics by `gilt.netlist` from the same record,
-so LVS compares two independent descriptions. Their sizes are taken from the architecture's budget and
-have not been redone with the sizer.
+so LVS compares two independent descriptions. Their sizes are provisional, taken from the architecture's
+budget, and have not been redone with the sizer.
 
 ## Input pair
 
